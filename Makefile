@@ -1,0 +1,30 @@
+# CALM: build every layout and netlist from source, then sign off.
+
+PYTHON := .venv/bin/python
+CONFIG := signoff/fgtrim.toml
+BLOCKS := fgcell
+
+.PHONY: all test views signoff pytest clean
+
+all: signoff
+
+test: pytest signoff
+
+.venv/installed: pyproject.toml
+	python3 -m venv .venv
+	.venv/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+views: .venv/installed
+	for block in $(BLOCKS); do $(PYTHON) -m blocks.$$block || exit 1; done
+
+pytest: views
+	$(PYTHON) -m pytest -q
+
+# signoff exits 0 on PASS and OPEN, so the verdict line is checked as well.
+signoff: views
+	signoff run $(CONFIG) -v | tee build/signoff.txt
+	tail -n 1 build/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
+
+clean:
+	rm -rf build

@@ -1,0 +1,67 @@
+"""Shared by the block generators: the Hdl21 schematic from a device table, and the file writers."""
+
+import io
+from pathlib import Path
+
+import hdl21 as h
+import klayout.db as kdb
+from hdl21.prefix import µ
+import ihp_hdl21
+from ihp_hdl21.primitives import primitives as kit
+
+BUILD = Path("build")
+
+SCHEMATIC = {
+    "pmosHV": (kit.HV_PMOS, ihp_hdl21.IhpMosHvParams, ("d", "g", "s", "b")),
+    "nmosHV": (kit.HV_NMOS, ihp_hdl21.IhpMosHvParams, ("d", "g", "s", "b")),
+    "cmim": (kit.CAP_CMIM, ihp_hdl21.IhpCapParams, ("p", "n")),
+}
+
+
+def schematic(name: str, ports: list, devices: dict) -> h.Module:
+    """An Hdl21 module with the ports in order and one kit device for each row of the table.
+
+    A row names its kind, its sizes in um (w, l, and ng for a MOS) and the net on each terminal."""
+    module = h.Module(name=name)
+    for port in ports:
+        module.add(h.Port(name=port))
+    for instance, row in devices.items():
+        kind, params, terminals = SCHEMATIC[row["kind"]]
+        if row["kind"] == "cmim":
+            values = params(w=row["w"] * µ, l=row["l"] * µ)
+        else:
+            values = params(w=row["w"] * µ, l=row["l"] * µ, ng=row.get("ng", 1))
+        connections = {}
+        for terminal in terminals:
+            net = row[terminal]
+            if not hasattr(module, net):
+                module.add(h.Signal(name=net))
+            connections[terminal] = getattr(module, net)
+        module.add(kind(values)(**connections), name=instance)
+    return module
+
+
+def write_netlist(module: h.Module, generator: str) -> Path:
+    text = io.StringIO()
+    h.netlist(module, text, fmt="spice")
+    body = "\n".join(line for line in text.getvalue().splitlines() if not line.startswith("* Anonymous"))
+    path = BUILD / "netlist" / f"{module.name}.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(f"* {module.name}, written by {generator} with Hdl21 from its device table; do not edit\n{body}\n")
+    return path
+
+
+def new_layout(name: str) -> tuple:
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    return layout, layout.create_cell(name)
+
+
+def write_gds(layout: kdb.Layout, name: str) -> Path:
+    path = BUILD / "gds" / f"{name}.gds"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    options = kdb.SaveLayoutOptions()
+    options.write_context_info = False
+    layout.write(str(path), options)
+    return path

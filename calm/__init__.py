@@ -1,0 +1,1 @@
+"""CALM: SG13G2 layout primitives and analog memory blocks."""

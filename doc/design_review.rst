@@ -1,0 +1,92 @@
+Design review of the trim block
+===============================
+
+The plan of the trim block was reviewed once before design work started. The table below keeps each
+finding with the case that fails, its severity, the fix that went into the plan, and the test or run
+of this project that covers it. Where that test is not built yet, the issue that builds it is named,
+and nothing covers the finding until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 22 36
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - The plan's injection constant beta was 2.1 times the value that the locked constants give, so
+       every programming time came out 2.1 times short.
+     - serious
+     - beta corrected to 9.52e-15 A^0.1.
+     - Not built yet. Issue 4 adds the unit test of the ``fginj`` model against a hand calculation
+       at the reference point and at one other point.
+   * - 2
+     - The 3.2 V target took 9.3 to 11 ms at tt, and ss at -40 C was about 2.2 times slower because
+       M1 needs more gate drive there, which lowers VS.
+     - serious
+     - 2 to 4 uA of programming current in a narrow, long Mfg, and VS held high at every corner.
+     - Not built yet. Issues 4 to 6 build the programmer and measure program_time at the three
+       corners; issue 7 runs the ss -40 C crossing.
+   * - 3
+     - A row with samples runs at the typical corner only, so the programming rows were never
+       simulated at ss_hot and ff_cold.
+     - serious
+     - Each programming row is locked twice, once for the corners and once with 10 samples.
+     - The locked specification. Every signoff run lists the corners it judged (tt, ss_hot,
+       ff_cold) under its spec check.
+   * - 4
+     - Once a layout exists, signoff simulates only the extracted netlist, so nothing proved the
+       schematic.
+     - serious
+     - The project's own schematic proof at the three corners and on ten samples.
+     - Not built yet. Issue 7 builds it; until then the row ``schematic:fgtrim:*`` stays open.
+   * - 5
+     - VCG read at the 10% current point falls inside the latch snap, so converge_error moved with
+       the integrator and the step.
+     - serious
+     - converge_error is taken from the injected charge.
+     - Not built yet. Issue 5 builds the programming bench and issue 6 the numerics test.
+   * - 6
+     - The trapezoidal rule left a ringing drain current in the latched hold, which moved the
+       read-back of the 1.6 V target by 4.8 mV.
+     - serious
+     - The benches use the gear integrator.
+     - Not built yet. Issue 5 sets gear in the signoff options and issue 6 adds the numerics test.
+   * - 7
+     - A START that pulls the OTA output low puts about 53 uA through Mfg and overshoots the 1.6 V
+       target within a few microseconds.
+     - serious
+     - START may never drive more than the full programming current.
+     - Not built yet. Issue 4 builds the safe START and issue 5 the START bench with its charge
+       check at ff_cold.
+   * - 8
+     - After the latch, FG rises to about 6.2 V with VD at 0 V, nearly twice the oxide rating over
+       the drain of Mfg.
+     - serious
+     - The programmer keeps V(FG) - V(VD) at or below 3.6 V in program mode.
+     - Not built yet. Issue 4 builds the clamp and issue 5 prints program.fg_stress_v and checks it.
+   * - 9
+     - At ss_hot the 1.6 V target reads back near 0.05 to 0.2 V, where Mi2 leaves saturation, and
+       the residual at 2.0 V grows to 4 to 10 mV.
+     - serious
+     - The lowest target must read at 0.3 V or more at every corner and crossing.
+     - Not built yet. Issue 5 prints program.read_lo_v and checks it.
+   * - 10
+     - With a 12 ms window the mirror_ratio fault never latched, printed no time, and counted as a
+       catch.
+     - serious
+     - 40 ms windows, and the window length printed as a lower bound.
+     - Not built yet. Issue 6 plants the mirror_ratio fault and requires a printed time above 10 ms.
+   * - 11
+     - A quarter-area Ccg moved drain_coupling only to about 0.008, under the old limit.
+     - minor
+     - drain_coupling tightened to 0.005.
+     - Not built yet. Issue 3 builds the coupling bench and the shrunk_ccg fault.
+   * - 12
+     - Two plain preset switches leave VCG 0.24 V away from the erased value after the release, so
+       program_time measured a ramp 10% short or long.
+     - minor
+     - The bench solves the preset in each run and prints VCG after the release.
+     - Not built yet. Issue 5 prints program.vcg_erased_v.

@@ -1,0 +1,31 @@
+# CALM
+
+CALM is a Python library of layout primitives for the IHP SG13G2 process, and the analog memory blocks we draw with it. The first block is a continuous-time floating-gate trim cell on sg13_hv devices. Layouts are drawn with `klayout.db` and the kit's SG13_dev PCells, and the schematics are written with Hdl21 (ihp-hdl21), which writes the SPICE netlists. Every block is described once, as a device table, and both views are generated from that table.
+
+## Set-up
+
+Two commands do all of the set-up, on a fresh machine too:
+
+```
+make        # build every GDS and netlist from source and sign off
+make test   # the same, with the unit tests first
+```
+
+Both make a virtual environment in `.venv` with the package and its dependencies (klayout, hdl21, ihp-hdl21, psutil, numpy, pytest).
+
+## Tools
+
+The project needs these tools on the PATH: KLayout, Magic, Netgen, ngspice and `signoff`, the sign-off command. `PDK_ROOT` must point at a folder that holds the `ihp-sg13g2` kit. Layers and rule values are read from the kit's own files.
+
+`signoff run signoff/fgtrim.toml` judges the layouts, netlists and benches against the locked specification in `signoff/fgtrim.limits.toml`. A block is signed off only when the last line that signoff prints is `SIGNOFF PASS`. `SIGNOFF OPEN` means that everything that failed is on the list of open items in `signoff/pending`, so it is not signed off.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `calm/` | kit layers and rules, PCell placement, routing, primitives (guard rings, MIM control-gate capacitor) |
+| `blocks/` | one generator a block, writing `build/gds/BLOCK.gds` and `build/netlist/BLOCK.spice` |
+| `views/` | the generated netlists, committed so that signoff can compare them with a fresh build |
+| `signoff/` | the sign-off configuration, the locked limits and the open items |
+| `doc/` | design notes and the design review table |
+| `tests/` | pytest |
