@@ -4,11 +4,11 @@ PYTHON := .venv/bin/python
 CONFIG := signoff/fgtrim.toml
 BLOCKS := fgcell
 
-.PHONY: all test views signoff pytest clean
+.PHONY: all test views checks signoff pytest clean
 
-all: signoff
+all: checks signoff
 
-test: pytest signoff
+test: pytest checks signoff
 
 .venv/installed: pyproject.toml
 	python3 -m venv .venv
@@ -17,6 +17,11 @@ test: pytest signoff
 
 views: .venv/installed
 	for block in $(BLOCKS); do $(PYTHON) -m blocks.$$block || exit 1; done
+
+# The project's own layout checks: declared floating nets and guard rings
+checks: views
+	$(PYTHON) -m calm.checks.floating rules/floating.toml
+	$(PYTHON) -m calm.checks.guard $(BLOCKS:%=build/gds/%.gds)
 
 pytest: views
 	$(PYTHON) -m pytest -q

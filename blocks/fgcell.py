@@ -21,18 +21,18 @@ DEVICES = {
     "ccg": {"kind": "cmim", "w": 10.0, "l": 10.0, "p": "fg", "n": "vcg"},
 }
 
-# Wells and rings: the VDD well holds mi1, mfg and m1 in an n-tap ring, mi2 sits in a p-tap ring,
-# and mtun has a well of its own at VTUN
+# Wells and rings: mtun has a well of its own at VTUN, the VDD well holds mfg, mi1 and m1 in an
+# n-tap ring, and mi2 sits in a p-tap ring. mtun and mfg sit side by side to keep FG short.
 REGIONS = [
-    ("vdd_well", "ntap", "vdd", ["mi1", "mfg", "m1"]),
-    ("vss_ring", "ptap", "vss", ["mi2"]),
     ("vtun_well", "ntap", "vtun", ["mtun"]),
+    ("vdd_well", "ntap", "vdd", ["mfg", "mi1", "m1"]),
+    ("vss_ring", "ptap", "vss", ["mi2"]),
 ]
-TRACKS = ["vss", "vb2", "vdd", "vb1", "vs", "vx", "vd", "vtun", "fg", "vcg"]
+TRACKS = ["fg", "vtun", "vdd", "vs", "vb1", "vd", "vx", "vcg", "vb2", "vss"]
 
 DEVICE_GAP = 1500
 RING_MARGIN = 1200
-REGION_GAP = 2000
+REGION_GAP = 4000
 CHANNEL_GAP = 1000
 CAP_GAP = 3000
 

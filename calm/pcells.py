@@ -6,6 +6,9 @@ import klayout.db as kdb
 
 from calm import tech
 
+# GDS property that carries a device's instance name, so checks can name the device they judge
+NAME_PROPERTY = 1
+
 MOS = {"pmosHV": "sg13_hv_pmos", "nmosHV": "sg13_hv_nmos", "pmos": "sg13_lv_pmos", "nmos": "sg13_lv_nmos"}
 
 
@@ -36,13 +39,17 @@ def um(value: float) -> str:
     return f"{round(value * 1000)}n"
 
 
-def place(cell: kdb.Cell, name: str, params: dict, x: int = 0, y: int = 0, rotation: int = 0) -> kdb.Instance:
+def place(cell: kdb.Cell, pcell: str, params: dict, x: int = 0, y: int = 0, rotation: int = 0,
+          name: str | None = None) -> kdb.Instance:
     layout = cell.layout()
     tech.load_pcells()
-    variant = layout.create_cell(name, "SG13_dev", params)
+    variant = layout.create_cell(pcell, "SG13_dev", params)
     if variant is None:
-        raise tech.KitError(f"SG13_dev has no PCell {name}")
-    return cell.insert(kdb.CellInstArray(variant.cell_index(), kdb.Trans(rotation, False, x, y)))
+        raise tech.KitError(f"SG13_dev has no PCell {pcell}")
+    instance = cell.insert(kdb.CellInstArray(variant.cell_index(), kdb.Trans(rotation, False, x, y)))
+    if name:
+        instance.set_property(NAME_PROPERTY, name)
+    return instance
 
 
 def _boxes(instance: kdb.Instance, name: str, purpose: str = "drawing") -> list:
@@ -62,7 +69,7 @@ def mos(cell: kdb.Cell, name: str, kind: str, w: float, l: float, ng: int = 1, x
     if kind not in MOS:
         raise ValueError(f"no MOS PCell {kind}")
     width = w / ng
-    instance = place(cell, kind, {"w": um(w), "l": um(l), "ng": str(ng)}, x, y)
+    instance = place(cell, kind, {"w": um(w), "l": um(l), "ng": str(ng)}, x, y, name=name)
     device = Device(name, kind, instance)
     strips = [b for b in _boxes(instance, "Metal1") if b.height() >= tech.nm(width) - 1]
     gates = _boxes(instance, "GatPoly")
@@ -100,7 +107,7 @@ def cmim(cell: kdb.Cell, name: str, w: float, l: float, x: int = 0, y: int = 0) 
     """A MIM capacitor with the MIM's lower left corner at (x, y).
 
     Terminals: top is the TopMetal1 plate (PLUS), bottom is the Metal5 plate under it (MINUS)."""
-    instance = place(cell, "cmim", {"w": um(w), "l": um(l)}, x, y)
+    instance = place(cell, "cmim", {"w": um(w), "l": um(l)}, x, y, name=name)
     device = Device(name, "cmim", instance)
     device.terminals["top"] = [("TopMetal1", b) for b in _boxes(instance, "TopMetal1")]
     device.terminals["bottom"] = [("Metal5", b) for b in _boxes(instance, "Metal5")]
@@ -112,7 +119,7 @@ def tap(cell: kdb.Cell, name: str, kind: str, w: float, l: float, x: int = 0, y:
     """A ptap1 or ntap1 with its lower left corner at (x, y); terminal t is its Metal1."""
     if kind not in ("ptap1", "ntap1"):
         raise ValueError(f"no tap PCell {kind}")
-    instance = place(cell, kind, {"w": um(w), "l": um(l)}, x, y)
+    instance = place(cell, kind, {"w": um(w), "l": um(l)}, x, y, name=name)
     device = Device(name, kind, instance)
     device.terminals["t"] = [("Metal1", b) for b in _boxes(instance, "Metal1")]
     return device

@@ -83,7 +83,9 @@ and nothing covers the finding until then.
      - A quarter-area Ccg moved drain_coupling only to about 0.008, under the old limit.
      - minor
      - drain_coupling tightened to 0.005.
-     - Not built yet. Issue 3 builds the coupling bench and the shrunk_ccg fault.
+     - The shrunk_ccg fault, planted twice by signoff (entries shrunk_ccg_cg and shrunk_ccg_drain):
+       a quarter-area Ccg must fail cg_coupling and drain_coupling on the extracted cell at every
+       corner.
    * - 12
      - Two plain preset switches leave VCG 0.24 V away from the erased value after the release, so
        program_time measured a ramp 10% short or long.

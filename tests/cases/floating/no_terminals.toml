@@ -1,0 +1,4 @@
+# fg rule without its terminals
+[[net]]
+name = "fg"
+cell = "fgcell"

@@ -1,0 +1,22 @@
+* fgcell cut down to the devices on fg, with a line the check cannot read
+.SUBCKT fgcell
++ vdd vss vx vd vtun vcg vs fg vb1 vb2 
+
+xmfg
++ vd fg vs vdd 
++ sg13_hv_pmos
++ w='0.5u' l='2u' ng='1' m='1' 
+
+xmtun
++ vtun fg vtun vtun 
++ sg13_hv_pmos
++ w='0.5u' l='0.6u' ng='1' m='1' 
+
+xccg
++ fg vcg 
++ cap_cmim
++ w='10u' l='10u' m='1' 
+
+.param leak=1meg
+
+.ENDS
