@@ -4,6 +4,7 @@ import functools
 import json
 import os
 import sys
+import tempfile
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
@@ -96,7 +97,15 @@ def load_pcells():
     for folder in (python, python / "pycell4klayout-api" / "source" / "python"):
         if str(folder) not in sys.path:
             sys.path.insert(0, str(folder))
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    # The kit's loader writes each module to the temporary folder under a fixed name and deletes it
+    # after the import, so two builds at once delete each other's files. Each import gets its own.
+    saved = tempfile.tempdir
+    with tempfile.TemporaryDirectory(prefix="calm-pcells-") as private:
+        tempfile.tempdir = private
+        try:
+            import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+        finally:
+            tempfile.tempdir = saved
 
     library = kdb.Library.library_by_name("SG13_dev")
     if library is None:

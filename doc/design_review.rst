@@ -92,3 +92,51 @@ and nothing covers the finding until then.
      - minor
      - The bench solves the preset in each run and prints VCG after the release.
      - Not built yet. Issue 5 prints program.vcg_erased_v.
+
+Second review of the plan
+-------------------------
+
+A second review read the plan and the specification and found four more cases, with nothing
+simulated. Each was run here in the shortest form that shows it, on the extracted fgcell at tt
+through the study configuration ``signoff/fgtrim-study.toml``, or worked by hand where the part
+that shows it is not built yet. All four held for the plan. The fixes belong to the programmer
+and to fgtrim, which are not built yet, so the rules are written into ``doc/fgtrim.md``. The lock
+of the open-item list takes no new rows but ``tool:`` ones, so until fgtrim exists these cases
+stand under its locked rows (``fgtrim:spec:converge_error*`` and ``fgtrim:spec:cal_residual*``),
+which stay open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 30 32
+
+   * - #
+     - case
+     - what was run and seen
+     - status
+   * - 1
+     - A cell that enters program mode from run mode carries only the run-mode I1, so VCG sits well
+       above the erased 1.0 V, above a low VTARG, and the cell latches without injecting. A START
+       that does nothing passes every check.
+     - ``signoff sim signoff/fgtrim-study.toml start_bias --corner tt``: with the erased charge
+       solved at 3 uA, VCG moved from 1.00 V to 1.96 V when I1 fell to 10 nA.
+     - Not built yet. Every programming run enters from run mode and pulses START, and all five
+       targets must finish within the converge_error limit.
+   * - 2
+     - In run mode VCG follows VX at about Ct/Ccg volts per volt, and VX is tied to the supply.
+     - ``signoff sim signoff/fgtrim-study.toml supply_follow --corner tt``: a 100 mV step of VDD,
+       VX and VTUN together moved VCG by 102 mV (1.02 V/V).
+     - Not built yet. fgtrim holds VX, VTUN and the well of M1 and Mfg at one fixed voltage of at
+       most 3.0 V in run mode, and a check reads one stored charge at 3.0 V and 3.6 V supply.
+   * - 3
+     - Leaving program mode in the wrong order either forward-biases M1's source junction (VX above
+       VDD) or leaves Mi1 injecting at full Vsd.
+     - By hand with the locked injection constants: 10 nA at 4.2 V injects 0.79 pA, which moves
+       150 fF by 5.3 mV per millisecond.
+     - Not built yet. The exit order is VD to its run value, PROG low, VX down, VDD down, with the
+       charge injected during the exit held by a limit.
+   * - 4
+     - Injection starts at the release whenever VCG is below VTARG, so a VTARG that settles late
+       overprograms the cell.
+     - By hand: 3 uA at 4.2 V injects 134 pA, which moves 150 fF by 0.89 V per millisecond.
+     - Not built yet. VTARG must be settled before PROG rises and held until PROG falls, and the
+       START entry of the port table says so.

@@ -1,0 +1,82 @@
+import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+MODEL = Path(__file__).parents[1] / "models" / "fg_injection.spice"
+IREF, ISREF, VREF, ALPHA, VINJ = 50e-12, 1e-6, 4.2, 0.9, 0.2
+VD = 1.0
+
+
+def hand(source_current, vsd):
+    return IREF * (source_current / ISREF) ** ALPHA * math.exp((vsd - VREF) / VINJ)
+
+
+def simulate(tmp_path, sources, analysis, name="deck"):
+    assert shutil.which("ngspice"), "ngspice is not on the PATH"
+    deck = tmp_path / f"{name}.sp"
+    deck.write_text(f"""Injection model of fgcell
+.include "{MODEL}"
+.options reltol=1e-5 abstol=1e-18 vntol=1e-7
+vline line 0 {VD}
+xinj fg s d line fginj
+vmeas fghold fg 0
+{sources}
+.control
+set numdgt=12
+{analysis}
+quit
+.endc
+.end
+""")
+    run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert not re.search(r"error|nan", run.stdout + run.stderr, re.IGNORECASE), run.stdout + run.stderr
+    values = dict(re.findall(r"^(\w+)\s*=\s*(\S+)", run.stdout, re.MULTILINE))
+    return {key: float(value) for key, value in values.items()}
+
+
+def point(tmp_path, source_current, vsd, lets="let inj = i(vmeas)\nprint inj"):
+    sources = f"is 0 d {source_current}\nvs s 0 {VD + vsd}\nvfg fghold 0 2.0"
+    return simulate(tmp_path, sources, f"op\n{lets}")
+
+
+# DC points
+@pytest.mark.parametrize("source_current, vsd", [(1e-6, 4.2), (3e-6, 4.0), (1e-9, 4.5)])
+def test_matches_hand_calculation(tmp_path, source_current, vsd):
+    measured = point(tmp_path, source_current, vsd)["inj"]
+    expected = hand(source_current, vsd)
+    tolerance = 0.001 if source_current < 1e-8 else 0.01
+    assert measured == pytest.approx(expected, rel=tolerance)
+
+
+def test_reference_point_catches_wrong_beta(tmp_path):
+    measured = point(tmp_path, 1e-6, VREF)["inj"]
+    assert measured == pytest.approx(50e-12, rel=0.01)
+    assert measured != pytest.approx(2.1 * 50e-12, rel=0.10)
+
+
+def test_current_leaves_fg_into_drain_line(tmp_path):
+    values = point(tmp_path, 1e-6, VREF, "let inj = i(vmeas)\nlet line = i(vline) - 1e-6\nprint inj line")
+    assert values["inj"] > 0
+    assert values["line"] == pytest.approx(values["inj"], rel=0.01)
+
+
+def test_zero_current_is_tiny_and_finite(tmp_path):
+    measured = point(tmp_path, 0, VREF)["inj"]
+    assert math.isfinite(measured) and 0 <= measured < 1e-17
+
+
+# FG capacitor in transient
+def test_fg_capacitor_discharges_then_holds(tmp_path):
+    sources = (f"is 0 d pwl(0 1e-6 1m 1e-6 1.001m 0)\nvs s 0 {VD + VREF}\n"
+               "cfg fghold 0 1p ic=2.0")
+    analysis = ("tran 1u 2m uic\nlet start = v(fghold)[0]\n"
+                "meas tran off find v(fghold) at=1.001m\nmeas tran end find v(fghold) at=2m\n"
+                "let drop = start - off\nlet hold = off - end\nprint drop hold")
+    values = simulate(tmp_path, sources, analysis)
+    assert values["drop"] == pytest.approx(50e-12 * 1e-3 / 1e-12, rel=0.02)
+    assert abs(values["hold"]) < 1e-6

@@ -1,0 +1,34 @@
+# fgtrim
+
+fgtrim is the trim block of CALM: a continuous-time floating-gate cell (`fgcell`) with its programmer and mode switches, on sg13_hv devices. It stores an analog voltage as charge on a floating gate (FG), programs it by hot-electron injection under feedback, and reads it out on the control gate VCG. The cell follows "Continuous-Time Programming of Floating-Gate Transistors", section 4, and the programmer section 5.
+
+This page starts as the block's description and grows into its datasheet. Today only `fgcell` is drawn and signed off; the programmer and the whole block are not built yet.
+
+## fgcell
+
+| device | kit device | W/L (um) | d g s b | role |
+|---|---|---|---|---|
+| mfg | sg13_hv_pmos | 0.5/2 | vd fg vs vdd | floating-gate transistor, injects |
+| m1 | sg13_hv_pmos | 2/1 | vcg vs vx vdd | inverting amplifier |
+| mi1 | sg13_hv_pmos | 1/2 | vs vb1 vdd vdd | run-mode source current I1 |
+| mi2 | sg13_hv_nmos | 1/4 | vcg vb2 vss vss | sink current I2 |
+| mtun | sg13_hv_pmos | 0.5/0.6 | vtun fg vtun vtun | tunnelling junction, in its own n-well |
+| ccg | cap_cmim | 10 x 10 | top fg, bottom vcg | control-gate capacitor |
+
+The device table in `blocks/fgcell.py` is the one source of both views. mfg, mi1 and m1 share the VDD well inside an n-tap ring, mi2 sits in a p-tap ring, and mtun has a well of its own at VTUN with its own n-tap ring. FG touches only the gates of mfg and mtun and the top plate of ccg, as `rules/floating.toml` declares. The Metal5 bottom plate of ccg lies under the whole top plate and shields it.
+
+| figure | tt | ss_hot | ff_cold | limit |
+|---|---|---|---|---|
+| couple.cg_ratio | 0.943 | 0.948 | 0.937 | at least 0.90 |
+| couple.drain_ratio | 0.0017 | 0.0016 | 0.0019 | at most 0.005 |
+
+These come from `benches/couple.sp` on the extracted cell, in the signoff run of `make test`. The bench solves the FG charge at which the cell's own loop holds VCG at 2.0 V, releases FG, steps VCG by 100 mV and then VD by 0.5 V. By hand from the same extracted netlist (`python -m calm.checks.divider build/extracted/fgcell.spice`), Ccg is 150.0 fF and the total on FG is 164.6 fF, which gives 0.918 and 0.0017. The hand total counts the full gate capacitance of mfg, which runs in weak inversion and has less, so the bench ratio comes out a little higher.
+
+## Operating rules
+
+These rules come from the second review of the plan (see `doc/design_review.rst`) and bind the programmer and the block when they are built.
+
+- In run mode VX, VTUN and the well of m1 and mfg are held at one fixed voltage of at most 3.0 V, not at the supply. VCG follows VX at about Ct/Ccg volts per volt (1.02 V/V measured on fgcell at tt), so a read-out tied to the supply would move with it.
+- VTARG is settled before PROG rises and held until PROG falls. Injection starts as soon as the cell is released below VTARG, whether or not START is pulsed.
+- A cell enters program mode from run mode, where I1 is only the run-mode trickle and VCG sits near 2 V for an erased cell, so every programming pulses START. START never drives more than the full programming current into mfg.
+- Program mode is left in this order: VD to its run value, PROG low, VX down, then VDD down. VX above VDD forward-biases the source junction of m1, and I1 at full Vsd keeps injecting (10 nA injects 0.79 pA, 5.3 mV per millisecond on 150 fF).
