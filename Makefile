@@ -2,7 +2,7 @@
 
 PYTHON := .venv/bin/python
 CONFIG := signoff/fgtrim.toml
-BLOCKS := fgcell
+BLOCKS := fgcell programmer
 
 .PHONY: all test views checks signoff pytest clean
 

@@ -79,6 +79,8 @@ def mos(cell: kdb.Cell, name: str, kind: str, w: float, l: float, ng: int = 1, x
     device.terminals["d"] = [("Metal1", b) for b in strips[1::2]]
     device.terminals["g"] = [("Metal1", _gate_head(cell, gates, y + tech.nm(width)))]
     device.terminals["gate_poly"] = [("GatPoly", b) for b in gates]
+    activ = _boxes(instance, "Activ")[0]
+    device.terminals["channel"] = [("Activ", b & activ) for b in gates]
     return device
 
 

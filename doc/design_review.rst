@@ -20,15 +20,17 @@ and nothing covers the finding until then.
        every programming time came out 2.1 times short.
      - serious
      - beta corrected to 9.52e-15 A^0.1.
-     - Not built yet. Issue 4 adds the unit test of the ``fginj`` model against a hand calculation
-       at the reference point and at one other point.
+     - ``tests/test_injection.py`` runs ngspice on ``fginj`` and holds it within 1% of the hand
+       value at the reference point (50 pA at 1 uA and 4.2 V) and at 3 uA and 4.0 V. A beta 2.1 times
+       too large fails it.
    * - 2
      - The 3.2 V target took 9.3 to 11 ms at tt, and ss at -40 C was about 2.2 times slower because
        M1 needs more gate drive there, which lowers VS.
      - serious
      - 2 to 4 uA of programming current in a narrow, long Mfg, and VS held high at every corner.
-     - Not built yet. Issues 4 to 6 build the programmer and measure program_time at the three
-       corners; issue 7 runs the ss -40 C crossing.
+     - Partly. The programmer is built, and a study run of one 3.2 V target on the schematics took
+       1.5 to 3.6 ms over the three corners (``doc/programmer.md``). program_time in CI comes with the
+       programming bench (issues 5 and 6), and the ss -40 C crossing with issue 7.
    * - 3
      - A row with samples runs at the typical corner only, so the programming rows were never
        simulated at ss_hot and ff_cold.
@@ -59,14 +61,18 @@ and nothing covers the finding until then.
        target within a few microseconds.
      - serious
      - START may never drive more than the full programming current.
-     - Not built yet. Issue 4 builds the safe START and issue 5 the START bench with its charge
-       check at ff_cold.
+     - Partly. START in the programmer cuts the OTA's VCG input and pulls it low, and the current
+       into VS is limited by the steering pair to the full programming current; a unit test holds
+       that START drives no device on the mirror. The START bench with its charge check at ff_cold
+       comes with issue 5.
    * - 8
      - After the latch, FG rises to about 6.2 V with VD at 0 V, nearly twice the oxide rating over
        the drain of Mfg.
      - serious
      - The programmer keeps V(FG) - V(VD) at or below 3.6 V in program mode.
-     - Not built yet. Issue 4 builds the clamp and issue 5 prints program.fg_stress_v and checks it.
+     - Partly. The programmer clamps VCG about a threshold difference above VTARG after the latch;
+       in the study run FG settled at 2.67 to 2.83 V with VD at 0 V. program.fg_stress_v and its
+       check come with issue 5.
    * - 9
      - At ss_hot the 1.6 V target reads back near 0.05 to 0.2 V, where Mi2 leaves saturation, and
        the residual at 2.0 V grows to 4 to 10 mV.

@@ -5,7 +5,8 @@
 .subckt fginj fg s d line inj_iref=50e-12 inj_isref=1e-6 inj_vref=4.2 inj_alpha=0.9 inj_vinj=0.2
 vsense d line 0
 
-* The 1 fA floor keeps the slope finite when Is snaps off. It moves the result by 5e-13 at 1 nA.
-binj fg line i = {inj_iref} * (sqrt(i(vsense)^2 + 1e-30) / {inj_isref})^{inj_alpha}
+* The 1 pA floor keeps the slope finite when Is snaps off; at 1 fA the latch of the cell stalled
+* ngspice. It moves the result by 5e-7 at 1 nA.
+binj fg line i = {inj_iref} * (sqrt(i(vsense)^2 + 1e-24) / {inj_isref})^{inj_alpha}
 + * exp((v(s) - v(d) - {inj_vref}) / {inj_vinj})
 .ends fginj

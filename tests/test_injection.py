@@ -4,10 +4,15 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import tomllib
+
 import pytest
 
-MODEL = Path(__file__).parents[1] / "models" / "fg_injection.spice"
-IREF, ISREF, VREF, ALPHA, VINJ = 50e-12, 1e-6, 4.2, 0.9, 0.2
+ROOT = Path(__file__).parents[1]
+MODEL = ROOT / "models" / "fg_injection.spice"
+# the locked injection constants, the same at every corner
+LOCKED = tomllib.loads((ROOT / "signoff" / "fgtrim.limits.toml").read_text())["corner"][0]["params"]
+IREF, ISREF, VREF, ALPHA, VINJ = (LOCKED[name] for name in ("inj_iref", "inj_isref", "inj_vref", "inj_alpha", "inj_vinj"))
 VD = 1.0
 
 
@@ -15,9 +20,9 @@ def hand(source_current, vsd):
     return IREF * (source_current / ISREF) ** ALPHA * math.exp((vsd - VREF) / VINJ)
 
 
-def simulate(tmp_path, sources, analysis, name="deck"):
+def simulate(tmp_path, sources, analysis):
     assert shutil.which("ngspice"), "ngspice is not on the PATH"
-    deck = tmp_path / f"{name}.sp"
+    deck = tmp_path / "deck.sp"
     deck.write_text(f"""Injection model of fgcell
 .include "{MODEL}"
 .options reltol=1e-5 abstol=1e-18 vntol=1e-7
@@ -34,7 +39,7 @@ quit
 """)
     run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=120)
     assert run.returncode == 0, run.stdout + run.stderr
-    assert not re.search(r"error|nan", run.stdout + run.stderr, re.IGNORECASE), run.stdout + run.stderr
+    assert not re.search(r"\berror\b|\bnan\b", run.stdout + run.stderr, re.IGNORECASE), run.stdout + run.stderr
     values = dict(re.findall(r"^(\w+)\s*=\s*(\S+)", run.stdout, re.MULTILINE))
     return {key: float(value) for key, value in values.items()}
 
@@ -45,29 +50,31 @@ def point(tmp_path, source_current, vsd, lets="let inj = i(vmeas)\nprint inj"):
 
 
 # DC points
+# pytest.approx also allows abs=1e-12 by default, more than the pA results, so each check sets abs=0.
 @pytest.mark.parametrize("source_current, vsd", [(1e-6, 4.2), (3e-6, 4.0), (1e-9, 4.5)])
 def test_matches_hand_calculation(tmp_path, source_current, vsd):
     measured = point(tmp_path, source_current, vsd)["inj"]
     expected = hand(source_current, vsd)
     tolerance = 0.001 if source_current < 1e-8 else 0.01
-    assert measured == pytest.approx(expected, rel=tolerance)
+    assert measured == pytest.approx(expected, rel=tolerance, abs=0)
 
 
 def test_reference_point_catches_wrong_beta(tmp_path):
     measured = point(tmp_path, 1e-6, VREF)["inj"]
-    assert measured == pytest.approx(50e-12, rel=0.01)
-    assert measured != pytest.approx(2.1 * 50e-12, rel=0.10)
+    assert measured == pytest.approx(50e-12, rel=0.01, abs=0)
+    assert measured != pytest.approx(2.1 * 50e-12, rel=0.10, abs=0)
 
 
 def test_current_leaves_fg_into_drain_line(tmp_path):
     values = point(tmp_path, 1e-6, VREF, "let inj = i(vmeas)\nlet line = i(vline) - 1e-6\nprint inj line")
     assert values["inj"] > 0
-    assert values["line"] == pytest.approx(values["inj"], rel=0.01)
+    assert values["line"] == pytest.approx(values["inj"], rel=0.01, abs=0)
 
 
 def test_zero_current_is_tiny_and_finite(tmp_path):
+    # the 1 pA floor leaves 2e-16 A at the reference Vsd, 5e-5 mV on 150 fF over a 40 ms window
     measured = point(tmp_path, 0, VREF)["inj"]
-    assert math.isfinite(measured) and 0 <= measured < 1e-17
+    assert math.isfinite(measured) and 0 <= measured < 1e-15
 
 
 # FG capacitor in transient
@@ -78,5 +85,5 @@ def test_fg_capacitor_discharges_then_holds(tmp_path):
                 "meas tran off find v(fghold) at=1.001m\nmeas tran end find v(fghold) at=2m\n"
                 "let drop = start - off\nlet hold = off - end\nprint drop hold")
     values = simulate(tmp_path, sources, analysis)
-    assert values["drop"] == pytest.approx(50e-12 * 1e-3 / 1e-12, rel=0.02)
+    assert values["drop"] == pytest.approx(50e-12 * 1e-3 / 1e-12, rel=0.02, abs=0)
     assert abs(values["hold"]) < 1e-6

@@ -48,3 +48,52 @@ def test_control_gate_cap(cell):
         assert cap.shapes(terminal)[0][0] == "Metal4"
         assert not cap.box(terminal).overlaps(cap.box("bottom"))
     assert region(cell, "TopMetal1").count() == 1
+
+
+from calm import tech
+from calm.primitives import ccpair, dummies, mirror
+
+
+def test_common_centroid_pair(cell):
+    nets = (("tail", "oa", "inp"), ("tail", "om", "inn"))
+    placed = ccpair.pair(cell, ("ma", "mb"), "nmosHV", 4.0, 1.0, 2, nets, "vss", 0, 0)
+    assert len(placed) == 6
+    assert [dummies.is_dummy(finger) for finger in placed] == [True, False, False, False, False, True]
+    assert abs(ccpair.centroid(placed, "ma") - ccpair.centroid(placed, "mb")) <= tech.grid_nm()
+    widths = [box.height() for finger in placed for _, box in finger.device.shapes("channel")]
+    assert widths == [2000] * 6
+
+
+def test_pair_of_four_fingers_a_side(cell):
+    nets = (("s", "d1", "g1"), ("s", "d2", "g2"))
+    placed = ccpair.pair(cell, ("ma", "mb"), "pmosHV", 8.0, 1.0, 4, nets, "vdd", 0, 0)
+    assert len(placed) == 10
+    assert abs(ccpair.centroid(placed, "ma") - ccpair.centroid(placed, "mb")) <= tech.grid_nm()
+
+
+def test_pair_needs_even_fingers():
+    with pytest.raises(ValueError):
+        ccpair.pattern(3)
+
+
+@pytest.mark.parametrize("counts, expected", [((2, 6), 3.0), ((1, 4), 4.0), ((4, 4), 1.0)])
+def test_mirror_ratio_from_drawn_fingers(cell, counts, expected):
+    nets = (("vdd", "ref", "ref"), ("vdd", "out", "ref"))
+    placed = mirror.mirror(cell, ("mr", "mo"), "pmosHV", 1.0, 1.0, counts, nets, "vdd", 0, 0)
+    assert len(placed) == sum(counts) + 2
+    assert dummies.is_dummy(placed[0]) and dummies.is_dummy(placed[-1])
+    assert mirror.ratio(placed, ("mr", "mo")) == pytest.approx(expected)
+    assert mirror.ratio(placed, ("mo", "mr")) == pytest.approx(1 / expected)
+    assert abs(ccpair.centroid(placed, "mr") - ccpair.centroid(placed, "mo")) <= tech.grid_nm()
+
+
+@pytest.mark.parametrize("counts", [(1, 3), (3, 3), (0, 2)])
+def test_mirror_that_cannot_be_symmetric_fails(counts):
+    with pytest.raises(ValueError):
+        mirror.pattern(*counts)
+
+
+def test_dummy_is_shorted(cell):
+    finger = dummies.dummy(cell, "dm", "pmosHV", 1.0, 1.0, "vdd", 0, 0)
+    assert set(finger.nets.values()) == {"vdd"}
+    assert dummies.is_dummy(finger)

@@ -1,0 +1,107 @@
+"""programmer: the OTA, rectifying mirror, safe START, VCG clamp and bias of the trim block.
+
+Usage: python -m blocks.programmer   (writes build/netlist/programmer.spice and build/gds/programmer.gds)"""
+
+from blocks import common
+from calm import rows
+from calm.primitives import ccpair, mirror
+
+NAME = "programmer"
+PORTS = ["vdd", "vss", "vcg", "vtarg", "prog", "start", "vs", "vb1", "iref"]
+
+# Sizes in um. iref is the reference diode and also the VB2 bias of the cell's mi2.
+DEVICES = {
+    # reference, and the currents that are on only in program mode
+    "mref": {"kind": "nmosHV", "w": 5.0, "l": 4.0, "ng": 2, "d": "iref", "g": "iref", "s": "vss", "b": "vss"},
+    "mtail": {"kind": "nmosHV", "w": 10.0, "l": 2.0, "ng": 2, "d": "tail", "g": "tailg", "s": "vss", "b": "vss"},
+    "msink": {"kind": "nmosHV", "w": 56.0, "l": 2.0, "ng": 8, "d": "sink", "g": "tailg", "s": "vss", "b": "vss"},
+    "mtailon": {"kind": "nmosHV", "w": 1.0, "l": 0.6, "d": "iref", "g": "prog", "s": "tailg", "b": "vss"},
+    "mtailoff": {"kind": "nmosHV", "w": 1.0, "l": 0.6, "d": "tailg", "g": "progb", "s": "vss", "b": "vss"},
+    # Gate capacitance on the bias line. The latch swings the sources of the steering pair within a
+    # microsecond, and msink's overlap would otherwise kick the 50 nA reference far off.
+    "mdecap": {"kind": "nmosHV", "w": 10.0, "l": 10.0, "ng": 2, "d": "vss", "g": "tailg", "s": "vss", "b": "vss"},
+    # OTA: its output oa is high while VTARG is above VCG
+    "mina": {"kind": "nmosHV", "w": 4.0, "l": 1.0, "ng": 2, "d": "oa", "g": "vcgo", "s": "tail", "b": "vss"},
+    "minb": {"kind": "nmosHV", "w": 4.0, "l": 1.0, "ng": 2, "d": "om", "g": "vtarg", "s": "tail", "b": "vss"},
+    "mloada": {"kind": "pmosHV", "w": 2.0, "l": 1.0, "d": "oa", "g": "om", "s": "vdd", "b": "vdd"},
+    "mloadb": {"kind": "pmosHV", "w": 2.0, "l": 1.0, "d": "om", "g": "om", "s": "vdd", "b": "vdd"},
+    # a pair steers the full programming current out of the diode m2 while oa is above om, and into
+    # VDD otherwise; m3 mirrors m2 into VS, k = 3
+    "msteer": {"kind": "nmosHV", "w": 2.0, "l": 1.0, "d": "oo", "g": "oa", "s": "sink", "b": "vss"},
+    "mdump": {"kind": "nmosHV", "w": 2.0, "l": 1.0, "d": "vdd", "g": "om", "s": "sink", "b": "vss"},
+    "m2": {"kind": "pmosHV", "w": 2.0, "l": 1.0, "ng": 2, "d": "oo", "g": "oo", "s": "vdd", "b": "vdd"},
+    "m3": {"kind": "pmosHV", "w": 6.0, "l": 1.0, "ng": 6, "d": "vs", "g": "oo", "s": "vdd", "b": "vdd"},
+    "moff": {"kind": "pmosHV", "w": 1.0, "l": 0.6, "d": "oo", "g": "prog", "s": "vdd", "b": "vdd"},
+    # START: the OTA's VCG input is cut from VCG and pulled low
+    "mpassn": {"kind": "nmosHV", "w": 1.0, "l": 0.6, "d": "vcg", "g": "startb", "s": "vcgo", "b": "vss"},
+    "mpassp": {"kind": "pmosHV", "w": 1.0, "l": 0.6, "d": "vcg", "g": "start", "s": "vcgo", "b": "vdd"},
+    "mstart": {"kind": "nmosHV", "w": 0.5, "l": 2.0, "d": "vcgo", "g": "start", "s": "vss", "b": "vss"},
+    # VCG clamp after the latch, about a threshold difference above VTARG
+    "mshift": {"kind": "nmosHV", "w": 1.0, "l": 1.0, "d": "vdd", "g": "vtarg", "s": "gclamp", "b": "vss"},
+    "mshiftbias": {"kind": "nmosHV", "w": 1.0, "l": 4.0, "d": "gclamp", "g": "tailg", "s": "vss", "b": "vss"},
+    "mclampoff": {"kind": "pmosHV", "w": 1.0, "l": 0.6, "d": "gclamp", "g": "prog", "s": "vdd", "b": "vdd"},
+    "mclamp": {"kind": "pmosHV", "w": 4.0, "l": 0.6, "d": "vss", "g": "gclamp", "s": "vcg", "b": "vdd"},
+    # run-mode I1 bias, VB1 pulled to VDD in program mode
+    "mb1sink": {"kind": "nmosHV", "w": 0.5, "l": 4.0, "d": "vb1", "g": "iref", "s": "b1s", "b": "vss"},
+    "mb1on": {"kind": "nmosHV", "w": 1.0, "l": 0.6, "d": "b1s", "g": "progb", "s": "vss", "b": "vss"},
+    "mb1diode": {"kind": "pmosHV", "w": 0.5, "l": 2.0, "d": "vb1", "g": "vb1", "s": "vdd", "b": "vdd"},
+    "mb1off": {"kind": "pmosHV", "w": 1.0, "l": 0.6, "d": "vb1", "g": "progb", "s": "vdd", "b": "vdd"},
+    # mode and start inverters
+    "mprogp": {"kind": "pmosHV", "w": 1.0, "l": 0.6, "d": "progb", "g": "prog", "s": "vdd", "b": "vdd"},
+    "mprogn": {"kind": "nmosHV", "w": 0.5, "l": 0.6, "d": "progb", "g": "prog", "s": "vss", "b": "vss"},
+    "mstartp": {"kind": "pmosHV", "w": 1.0, "l": 0.6, "d": "startb", "g": "start", "s": "vdd", "b": "vdd"},
+    "mstartn": {"kind": "nmosHV", "w": 0.5, "l": 0.6, "d": "startb", "g": "start", "s": "vss", "b": "vss"},
+}
+
+
+PAIR = ("mina", "minb")
+MIRROR = ("m2", "m3")
+
+# pMOS in one VDD well inside an n-tap ring, nMOS inside a p-tap ring
+REGIONS = [
+    ("prog_well", "ntap", "vdd", ["mloada", "mloadb", "mirror", "moff", "mpassp", "mclampoff", "mclamp",
+                                  "mb1diode", "mb1off", "mprogp", "mstartp"]),
+    ("prog_ring", "ptap", "vss", ["pair", "mtail", "msink", "mdecap", "msteer", "mdump", "mtailon", "mtailoff", "mref",
+                                  "mpassn", "mstart", "mshift", "mshiftbias", "mb1sink", "mb1on", "mprogn",
+                                  "mstartn"]),
+]
+TRACKS = ["vdd", "vcg", "vtarg", "prog", "progb", "start", "startb", "vcgo", "oa", "om", "oo", "vs", "sink",
+          "tail", "tailg", "iref", "gclamp", "vb1", "b1s", "vss"]
+
+
+def schematic():
+    return common.schematic(NAME, PORTS, DEVICES)
+
+
+def _nets(name):
+    row = DEVICES[name]
+    return tuple(row[terminal] for terminal in ("s", "d", "g"))
+
+
+def placers(devices: dict = DEVICES) -> dict:
+    found = {name: rows.single(name, row) for name, row in devices.items() if name not in PAIR + MIRROR}
+    a, b = (devices[name] for name in PAIR)
+    found["pair"] = lambda cell, x, y: ccpair.pair(
+        cell, PAIR, a["kind"], a["w"], a["l"], a["ng"], (_nets(PAIR[0]), _nets(PAIR[1])), "vss", x, y)
+    reference, output = (devices[name] for name in MIRROR)
+    found["mirror"] = lambda cell, x, y: mirror.mirror(
+        cell, MIRROR, reference["kind"], reference["w"] / reference["ng"], reference["l"],
+        (reference["ng"], output["ng"]), (_nets(MIRROR[0]), _nets(MIRROR[1])), "vdd", x, y)
+    return found
+
+
+def layout(devices: dict = DEVICES):
+    layout, top = common.new_layout(NAME)
+    channel, _ = rows.build(top, REGIONS, TRACKS, placers(devices))
+    channel.finish()
+    return layout, top
+
+
+def main():
+    common.write_netlist(schematic(), "blocks/programmer.py")
+    layout_, _ = layout()
+    common.write_gds(layout_, NAME)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,42 @@
+# programmer
+
+The programmer drives the floating-gate cell while it is injected, after "Continuous-Time Programming of Floating-Gate Transistors", section 5. A five-transistor OTA compares VCG with VTARG. Its output `oa` drives a steering pair that takes the full programming current out of the diode m2 while VTARG is above VCG and into VDD otherwise, and m3 mirrors m2 into the cell's VS with k = 3. The mirror is therefore rectifying, and the current into VS can never exceed the steered current times k, whatever the OTA does. All devices are sg13_hv.
+
+We put the steering pair between the OTA and the mirror because a plain OTA output loading m2 gives a transfer as wide as the OTA's input range (tens of millivolts). The cell latches as soon as its current starts to fall, because a narrow, long mfg raises FG steeply as I1 drops, so that width showed up as 130 mV of convergence error in the first study run. With the pair, the current into VS goes from full to zero within a few millivolts of VTARG.
+
+| part | devices | what it does |
+|---|---|---|
+| reference | mref, mdecap | IREF (50 nA) into a diode; it is also the VB2 bias of the cell's mi2. mdecap holds the bias line while the cell latches |
+| program bias | mtailon, mtailoff, mtail, msink | on only in program mode: the OTA tail (about 0.25 uA) and the steered current (about 1 uA) |
+| OTA | mina, minb (common-centroid pair), mloada, mloadb | VCG on mina, VTARG on minb, output `oa` |
+| steering and mirror | msteer, mdump, m2, m3 (interdigitated, 2:6 fingers), moff | the rectifying mirror; moff holds m2 off in run mode |
+| START | mpassn, mpassp, mstart, mstartp, mstartn | START cuts the OTA's VCG input from VCG and pulls it low, so the OTA asks for the full current and no more |
+| clamp | mshift, mshiftbias, mclampoff, mclamp | after the latch, VCG is held about a threshold difference above VTARG, so FG stays low |
+| run bias | mb1sink, mb1on, mb1diode, mb1off | VB1 for the cell's mi1 in run mode (about 10 nA), pulled to VDD in program mode |
+| mode | mprogp, mprogn | PROGB |
+
+## Transfer
+
+`benches/programmer.sp` holds VS at 4.2 V and sweeps VCG around VTARG = 2.4 V in program mode. It is a study bench, outside the locked rows, and these figures come from `signoff sim signoff/fgtrim-study.toml programmer --corner CORNER` on the extracted programmer.
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| full programming current (VCG 200 mV below VTARG) | 2.93 uA | 2.79 uA | 3.18 uA |
+| VCG - VTARG where the current falls to half | -0.14 mV | -0.12 mV | -0.15 mV |
+| current at VCG = VTARG - 10 mV | 2.92 uA | 2.77 uA | 3.16 uA |
+| current at VCG = VTARG + 2 mV | 4.8 nA | 31.5 nA | 0.64 nA |
+| current at VCG = VTARG + 10 mV and above | 0.15 pA | 40 pA | 0.02 pA |
+
+Above VTARG the current into VS is only leakage. At ss_hot its 40 pA injects about 6e-15 A, which moves 150 fF by less than 0.04 mV in a 40 ms window.
+
+## A first programming run
+
+`study/program_try.sp` programs the 3.2 V target once, on the schematics of fgcell and the programmer, with VX at 4.8 V in program mode. It solves the erased charge at VCG = 1.0 V, and measures the end point from charge as the specification defines it. These figures come from `signoff sim signoff/fgtrim-study.toml program_try --corner CORNER --schematic`; they are a preview of the programming rows, which the programming bench will measure on the extracted block.
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| VS on the plateau | 4.18 V | 4.34 V | 4.10 V |
+| source current of mfg on the plateau | 2.94 uA | 2.79 uA | 3.19 uA |
+| time to the end of injection | 2.87 ms | 1.48 ms | 3.55 ms |
+| VCGq - VTARG | -11.4 mV | -2.7 mV | -11.8 mV |
+| FG after the latch (VD = 0) | 2.72 V | 2.83 V | 2.67 V |
