@@ -2,7 +2,7 @@
 
 PYTHON := .venv/bin/python
 CONFIG := signoff/fgtrim.toml
-BLOCKS := fgcell programmer
+BLOCKS := fgcell programmer fgtrim
 
 .PHONY: all test views checks signoff pytest clean
 

@@ -47,7 +47,7 @@ def write_netlist(module: h.Module, generator: str) -> Path:
     body = "\n".join(line for line in text.getvalue().splitlines() if not line.startswith("* Anonymous"))
     path = BUILD / "netlist" / f"{module.name}.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(f"* {module.name}, written by {generator} with Hdl21 from its device table; do not edit\n{body}\n")
+    path.write_text(f"* {module.name}, written by {generator} with Hdl21; do not edit\n{body}\n")
     return path
 
 

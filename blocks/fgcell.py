@@ -37,6 +37,12 @@ def schematic():
 
 def layout(devices: dict = DEVICES):
     layout, top = common.new_layout(NAME)
+    draw(top, devices)
+    return layout, top
+
+
+def draw(top, devices: dict = DEVICES) -> dict:
+    """Draw the block into an empty cell; returns its Metal3 tracks by net."""
     placers = {name: rows.single(name, row) for name, row in devices.items() if row["kind"] != "cmim"}
     channel, frontend = rows.build(top, REGIONS, TRACKS, placers)
 
@@ -47,8 +53,7 @@ def layout(devices: dict = DEVICES):
     plate, shield = ccg.box("plate").center(), ccg.box("shield").center()
     channel.rise(row["p"], plate.x, plate.y)
     channel.rise(row["n"], shield.x, shield.y)
-    channel.finish()
-    return layout, top
+    return channel.finish()
 
 
 def main():

@@ -92,9 +92,14 @@ def placers(devices: dict = DEVICES) -> dict:
 
 def layout(devices: dict = DEVICES):
     layout, top = common.new_layout(NAME)
-    channel, _ = rows.build(top, REGIONS, TRACKS, placers(devices))
-    channel.finish()
+    draw(top, devices)
     return layout, top
+
+
+def draw(top, devices: dict = DEVICES) -> dict:
+    """Draw the block into an empty cell; returns its Metal3 tracks by net."""
+    channel, _ = rows.build(top, REGIONS, TRACKS, placers(devices))
+    return channel.finish()
 
 
 def main():
