@@ -30,6 +30,7 @@ pytest: views
 signoff: views
 	signoff run $(CONFIG) -v | tee build/signoff.txt
 	tail -n 1 build/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
+	$(PYTHON) -m calm.checks.design $(CONFIG) build/signoff/fgtrim signoff/pending
 
 clean:
 	rm -rf build

@@ -13,7 +13,7 @@ PORTS = ["vdd", "vss", "vcg", "vtarg", "prog", "start", "vs", "vb1", "iref"]
 DEVICES = {
     # reference, and the currents that are on only in program mode
     "mref": {"kind": "nmosHV", "w": 5.0, "l": 4.0, "ng": 2, "d": "iref", "g": "iref", "s": "vss", "b": "vss"},
-    "mtail": {"kind": "nmosHV", "w": 10.0, "l": 2.0, "ng": 2, "d": "tail", "g": "tailg", "s": "vss", "b": "vss"},
+    "mtail": {"kind": "nmosHV", "w": 40.0, "l": 2.0, "ng": 4, "d": "tail", "g": "tailg", "s": "vss", "b": "vss"},
     "msink": {"kind": "nmosHV", "w": 56.0, "l": 2.0, "ng": 8, "d": "sink", "g": "tailg", "s": "vss", "b": "vss"},
     "mtailon": {"kind": "nmosHV", "w": 1.0, "l": 0.6, "d": "iref", "g": "prog", "s": "tailg", "b": "vss"},
     "mtailoff": {"kind": "nmosHV", "w": 1.0, "l": 0.6, "d": "tailg", "g": "progb", "s": "vss", "b": "vss"},
@@ -36,11 +36,14 @@ DEVICES = {
     "mpassn": {"kind": "nmosHV", "w": 1.0, "l": 0.6, "d": "vcg", "g": "startb", "s": "vcgo", "b": "vss"},
     "mpassp": {"kind": "pmosHV", "w": 1.0, "l": 0.6, "d": "vcg", "g": "start", "s": "vcgo", "b": "vdd"},
     "mstart": {"kind": "nmosHV", "w": 0.5, "l": 2.0, "d": "vcgo", "g": "start", "s": "vss", "b": "vss"},
-    # VCG clamp after the latch, about a threshold difference above VTARG
-    "mshift": {"kind": "nmosHV", "w": 1.0, "l": 1.0, "d": "vdd", "g": "vtarg", "s": "gclamp", "b": "vss"},
-    "mshiftbias": {"kind": "nmosHV", "w": 1.0, "l": 4.0, "d": "gclamp", "g": "tailg", "s": "vss", "b": "vss"},
-    "mclampoff": {"kind": "pmosHV", "w": 1.0, "l": 0.6, "d": "gclamp", "g": "prog", "s": "vdd", "b": "vdd"},
-    "mclamp": {"kind": "pmosHV", "w": 4.0, "l": 0.6, "d": "vss", "g": "gclamp", "s": "vcg", "b": "vdd"},
+    # While START is high the cell's sink current is raised, so a latched VCG comes down to its
+    # charge level in well under a microsecond rather than at the 10 nA of mi2.
+    "mboost": {"kind": "nmosHV", "w": 10.0, "l": 2.0, "d": "vcg", "g": "tailg", "s": "boost", "b": "vss"},
+    "mbooston": {"kind": "nmosHV", "w": 1.0, "l": 0.6, "d": "boost", "g": "start", "s": "vss", "b": "vss"},
+    # VCG clamp after the latch: conducts once VCG is a pMOS threshold above VTARG. Its well sits at
+    # VCG, so the level is the same for every target, and it is cut off in run mode.
+    "mclamp": {"kind": "pmosHV", "w": 4.0, "l": 0.6, "d": "clampd", "g": "vtarg", "s": "vcg", "b": "vcg"},
+    "mclampon": {"kind": "nmosHV", "w": 4.0, "l": 0.6, "d": "clampd", "g": "prog", "s": "vss", "b": "vss"},
     # run-mode I1 bias, VB1 pulled to VDD in program mode
     "mb1sink": {"kind": "nmosHV", "w": 0.5, "l": 4.0, "d": "vb1", "g": "iref", "s": "b1s", "b": "vss"},
     "mb1on": {"kind": "nmosHV", "w": 1.0, "l": 0.6, "d": "b1s", "g": "progb", "s": "vss", "b": "vss"},
@@ -59,14 +62,15 @@ MIRROR = ("m2", "m3")
 
 # pMOS in one VDD well inside an n-tap ring, nMOS inside a p-tap ring
 REGIONS = [
-    ("prog_well", "ntap", "vdd", ["mloada", "mloadb", "mirror", "moff", "mpassp", "mclampoff", "mclamp",
-                                  "mb1diode", "mb1off", "mprogp", "mstartp"]),
+    ("prog_well", "ntap", "vdd", ["mloada", "mloadb", "mirror", "moff", "mpassp", "mb1diode", "mb1off",
+                                  "mprogp", "mstartp"]),
+    ("clamp_well", "ntap", "vcg", ["mclamp"]),
     ("prog_ring", "ptap", "vss", ["pair", "mtail", "msink", "mdecap", "msteer", "mdump", "mtailon", "mtailoff", "mref",
-                                  "mpassn", "mstart", "mshift", "mshiftbias", "mb1sink", "mb1on", "mprogn",
+                                  "mpassn", "mstart", "mboost", "mbooston", "mclampon", "mb1sink", "mb1on", "mprogn",
                                   "mstartn"]),
 ]
 TRACKS = ["vdd", "vcg", "vtarg", "prog", "progb", "start", "startb", "vcgo", "oa", "om", "oo", "vs", "sink",
-          "tail", "tailg", "iref", "gclamp", "vb1", "b1s", "vss"]
+          "tail", "tailg", "iref", "clampd", "boost", "vb1", "b1s", "vss"]
 
 
 def schematic():

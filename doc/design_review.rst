@@ -28,9 +28,8 @@ and nothing covers the finding until then.
        M1 needs more gate drive there, which lowers VS.
      - serious
      - 2 to 4 uA of programming current in a narrow, long Mfg, and VS held high at every corner.
-     - Partly. The programmer is built, and a study run of one 3.2 V target on the schematics took
-       1.5 to 3.6 ms over the three corners (``doc/programmer.md``). program_time in CI comes with the
-       programming bench (issues 5 and 6), and the ss -40 C crossing with issue 7.
+     - program_time at the three corners and on ten samples, on the extracted fgtrim, in every
+       signoff run. The ss -40 C crossing is not run yet (issue 7).
    * - 3
      - A row with samples runs at the typical corner only, so the programming rows were never
        simulated at ss_hot and ff_cold.
@@ -49,42 +48,45 @@ and nothing covers the finding until then.
        the integrator and the step.
      - serious
      - converge_error is taken from the injected charge.
-     - Not built yet. Issue 5 builds the programming bench and issue 6 the numerics test.
+     - ``benches/program.sp`` takes VCGq from the injected charge, with Ccg measured on the plateau
+       (``calm.checks.programming``). The numerics test is not built yet (issue 6).
    * - 6
      - The trapezoidal rule left a ringing drain current in the latched hold, which moved the
        read-back of the 1.6 V target by 4.8 mV.
      - serious
      - The benches use the gear integrator.
-     - Not built yet. Issue 5 sets gear in the signoff options and issue 6 adds the numerics test.
+     - gear is set in the ``[spice]`` options of ``signoff/fgtrim.toml``. The numerics test is not
+       built yet (issue 6).
    * - 7
      - A START that pulls the OTA output low puts about 53 uA through Mfg and overshoots the 1.6 V
        target within a few microseconds.
      - serious
      - START may never drive more than the full programming current.
-     - Partly. START in the programmer cuts the OTA's VCG input and pulls it low, and the current
-       into VS is limited by the steering pair to the full programming current; a unit test holds
-       that START drives no device on the mirror. The START bench with its charge check at ff_cold
-       comes with issue 5.
+     - ``benches/start.sp`` pulses START into a cell latched above its target; the stored shift,
+       charge over Ccg, is held at 5 mV at ff_cold by ``calm.checks.design``. The bench also prints
+       the peak source current of mfg, which overshoots the full current for well under a
+       microsecond at the START edge.
    * - 8
      - After the latch, FG rises to about 6.2 V with VD at 0 V, nearly twice the oxide rating over
        the drain of Mfg.
      - serious
      - The programmer keeps V(FG) - V(VD) at or below 3.6 V in program mode.
-     - Partly. The programmer clamps VCG about a threshold difference above VTARG after the latch;
-       in the study run FG settled at 2.67 to 2.83 V with VD at 0 V. program.fg_stress_v and its
-       check come with issue 5.
+     - The programmer clamps VCG a pMOS threshold above VTARG after the latch.
+       program.fg_stress_v is held at 3.6 V by ``calm.checks.design`` at every corner.
    * - 9
      - At ss_hot the 1.6 V target reads back near 0.05 to 0.2 V, where Mi2 leaves saturation, and
        the residual at 2.0 V grows to 4 to 10 mV.
      - serious
      - The lowest target must read at 0.3 V or more at every corner and crossing.
-     - Not built yet. Issue 5 prints program.read_lo_v and checks it.
+     - program.read_lo_v is held at 0.3 V by ``calm.checks.design`` at every corner. The crossings
+       are not run yet (issue 7).
    * - 10
      - With a 12 ms window the mirror_ratio fault never latched, printed no time, and counted as a
        catch.
      - serious
      - 40 ms windows, and the window length printed as a lower bound.
-     - Not built yet. Issue 6 plants the mirror_ratio fault and requires a printed time above 10 ms.
+     - The programming bench uses 40 ms windows and prints the window length where injection never
+       ends. The mirror_ratio fault is not built yet (issue 6).
    * - 11
      - A quarter-area Ccg moved drain_coupling only to about 0.008, under the old limit.
      - minor
@@ -97,7 +99,8 @@ and nothing covers the finding until then.
        program_time measured a ramp 10% short or long.
      - minor
      - The bench solves the preset in each run and prints VCG after the release.
-     - Not built yet. Issue 5 prints program.vcg_erased_v.
+     - ``benches/program.sp`` solves the erased charge by bisection in each run and prints
+       program.vcg_erased_v.
 
 Second review of the plan
 -------------------------

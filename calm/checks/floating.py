@@ -13,7 +13,7 @@ import klayout.db as kdb
 
 from calm import pcells, tech
 
-TERMINAL = re.compile(r"^\w+\.\w+$")
+TERMINAL = re.compile(r"^\w+(\.\w+)+$")
 
 # Conductors joined by each cut. Activ is left out on purpose: a contact to Activ is reported, not followed.
 CUTS = {
@@ -105,12 +105,26 @@ def check_gds(layout: kdb.Layout, cell_name: str, name: str, declared: list) -> 
             where = _where(layout, under.bbox())
             findings.append(f"labels of {name} sit on shapes that are not joined, one on {metal} at {where}")
 
-    # Devices by name property
+    # Devices by the path of name properties
+    blocks = set()
+    for index in layout.each_cell_bottom_up():
+        if any(i.property(pcells.NAME_PROPERTY) or i.cell_index in blocks for i in layout.cell(index).each_inst()):
+            blocks.add(index)
     devices = {}
-    for instance in top.each_inst():
-        device = instance.property(pcells.NAME_PROPERTY)
-        if device:
-            devices[str(device)] = {layer: _region(instance.cell, layer, instance.cplx_trans) for layer in ("Activ", "MIM")}
+
+    # An unnamed instance is not entered, so whatever it holds belongs to no named device.
+    def collect(cell: kdb.Cell, trans: kdb.ICplxTrans, path: str) -> None:
+        for instance in cell.each_inst():
+            label = instance.property(pcells.NAME_PROPERTY)
+            if not label:
+                continue
+            placed = trans * instance.cplx_trans
+            if instance.cell_index in blocks:
+                collect(instance.cell, placed, f"{path}{label}.")
+            else:
+                devices[f"{path}{label}"] = {layer: _region(instance.cell, layer, placed) for layer in ("Activ", "MIM")}
+
+    collect(top, kdb.ICplxTrans(), "")
 
     def named(layer: str, polygon: kdb.Polygon) -> list:
         spot = kdb.Region(polygon)
@@ -172,37 +186,47 @@ def check_netlist(text: str, cell: str, name: str, declared: list) -> list:
     statements = _statements(text)
     cell, name, declared = cell.lower(), name.lower(), [t.lower() for t in declared]
     models = kit_models()
-    for _, words in statements:
+    subcircuits = {}
+    for n, (_, words) in enumerate(statements):
         if words[0] == ".subckt" and len(words) > 1:
-            models[words[1]] = [word for word in words[2:] if "=" not in word]
-    starts = [n for n, (_, words) in enumerate(statements) if words[:2] == [".subckt", cell]]
-    if not starts:
+            subcircuits.setdefault(words[1], (n, [word for word in words[2:] if "=" not in word]))
+    if cell not in subcircuits:
         return [f"no subcircuit {cell} in the netlist"]
-    findings, reached, ended = [], set(), False
-    for number, words in statements[starts[0] + 1:]:
-        if words[0] == ".ends":
-            ended = True
-            break
-        if words[0].startswith("x"):
-            nodes = [w for w in words[1:] if "=" not in w]
-            if len(nodes) < 2:
-                findings.append(f"line {number}: cannot read instance {words[0]}")
-                continue
-            model, nodes = nodes[-1], nodes[:-1]
-            if name not in nodes:
-                continue
-            terminals = models.get(model)
-            if terminals is None or len(terminals) != len(nodes):
-                findings.append(f"line {number}: {words[0]} of unknown model {model} is on {name}")
-                continue
-            reached |= {f"{words[0][1:]}.{t}" for t, node in zip(terminals, nodes) if node == name}
-        elif words[0][0].isalpha():
-            if name in words[1:]:
-                findings.append(f"line {number}: element {words[0]} is on {name}")
-        else:
-            findings.append(f"line {number}: cannot read {' '.join(words)[:40]}")
-    if not ended:
-        findings.append(f"subcircuit {cell} has no .ENDS")
+    findings, reached = [], set()
+
+    def follow(subcircuit: str, nets: set, path: str, stack: tuple) -> None:
+        for number, words in statements[subcircuits[subcircuit][0] + 1:]:
+            if words[0] == ".ends":
+                return
+            if words[0].startswith("x"):
+                nodes = [w for w in words[1:] if "=" not in w]
+                if len(nodes) < 2:
+                    findings.append(f"line {number}: cannot read instance {path}{words[0]}")
+                    continue
+                model, nodes = nodes[-1], nodes[:-1]
+                if not nets & set(nodes):
+                    continue
+                inside = f"{path}{words[0][1:]}"
+                if model in subcircuits:
+                    ports = subcircuits[model][1]
+                    if len(ports) != len(nodes) or model in stack:
+                        findings.append(f"line {number}: cannot follow {name} into {path}{words[0]} of {model}")
+                        continue
+                    follow(model, {port for port, node in zip(ports, nodes) if node in nets}, f"{inside}.", (*stack, model))
+                    continue
+                terminals = models.get(model)
+                if terminals is None or len(terminals) != len(nodes):
+                    findings.append(f"line {number}: {path}{words[0]} of unknown model {model} is on {name}")
+                    continue
+                reached.update(f"{inside}.{t}" for t, node in zip(terminals, nodes) if node in nets)
+            elif words[0][0].isalpha():
+                if nets & set(words[1:]):
+                    findings.append(f"line {number}: element {path}{words[0]} is on {name}")
+            else:
+                findings.append(f"line {number}: cannot read {' '.join(words)[:40]}")
+        findings.append(f"subcircuit {subcircuit} has no .ENDS")
+
+    follow(cell, {name}, "", (cell,))
     findings += [f"touches undeclared terminal {t}" for t in sorted(reached - set(declared))]
     findings += [f"does not reach declared terminal {t}" for t in declared if t not in reached]
     return findings

@@ -1,0 +1,15 @@
+# the design rows of signoff/fgtrim.toml, for the design-check tests
+[[spec]]
+name = "read_lo"
+figure = "program.read_lo_v"
+min = 0.3
+
+[[spec]]
+name = "fg_stress"
+figure = "program.fg_stress_v"
+max = 3.6
+
+[[spec]]
+name = "start_shift"
+figure = "start.shift_mv"
+max = 5

@@ -1,0 +1,88 @@
+import json
+import shutil
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from calm.checks import design
+
+CASES = Path(__file__).parent / "cases" / "design"
+BOUNDS = design.limits(tomllib.loads((CASES / "config.toml").read_text()))
+VALUES = (CASES / "values.csv").read_text()
+
+
+def verdict(text=VALUES, pending=()):
+    return design.judge(BOUNDS, design.values(text), set(pending))
+
+
+def test_clean_run_passes():
+    lines, result = verdict()
+    assert result == "PASS"
+    assert "pass read_lo: 1 (at least 0.3) at ss_hot" in lines
+
+
+@pytest.mark.parametrize("row, where, good, bad", [
+    ("read_lo", "ss_hot", "0.3", "0.2999"),
+    ("fg_stress", "ss_hot", "3.6", "3.6001"),
+    ("start_shift", "ff_cold", "5", "5.0001"),
+])
+def test_just_past_each_limit(row, where, good, bad):
+    line = next(line for line in VALUES.splitlines() if line.startswith(f"{row},{where},"))
+    value = line.split(",")[2]
+    assert verdict(VALUES.replace(line, line.replace(f",{value},", f",{good},")))[1] == "PASS"
+    assert verdict(VALUES.replace(line, line.replace(f",{value},", f",{bad},")))[1] == "FAIL"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_of_unequal_values_in_either_order(order):
+    lines = VALUES.splitlines()
+    text = "\n".join([lines[0], *lines[1:][::order]])
+    result = dict(line.split(": ", 1) for line in verdict(text)[0])
+    assert result["pass read_lo"].startswith("1 (at least 0.3) at ss_hot")
+    assert result["pass fg_stress"].startswith("3.1 (at most 3.6) at ss_hot")
+
+
+def test_miss_on_the_pending_list_is_open_and_a_met_row_must_go():
+    failing = VALUES.replace("read_lo,ss_hot,1.0", "read_lo,ss_hot,0.2")
+    assert verdict(failing, ["design:fgtrim:read_lo*"])[1] == "OPEN"
+    lines, result = verdict(VALUES, ["design:fgtrim:fg_stress*"])
+    assert result == "FAIL" and any("remove the row" in line for line in lines)
+
+
+def test_missing_figure_fails():
+    text = "\n".join(line for line in VALUES.splitlines() if not line.startswith("start_shift"))
+    lines, result = verdict(text)
+    assert result == "FAIL" and "fail start_shift: no value in the run" in lines
+
+
+@pytest.mark.parametrize("text", ["", "a,b\n1,2\n", "row,where,value\nread_lo,tt,high\n"])
+def test_garbled_values_fail(text):
+    with pytest.raises(design.DesignError):
+        design.values(text)
+
+
+def test_config_without_a_row_fails():
+    with pytest.raises(design.DesignError, match="no row"):
+        design.limits({"spec": [{"name": "read_lo", "min": 0.3}]})
+
+
+def folder(tmp_path, report):
+    (tmp_path / "spec").mkdir()
+    shutil.copy(CASES / "values.csv", tmp_path / "spec" / "values.csv")
+    (tmp_path / "report.json").write_text(report)
+    (tmp_path / "pending").write_text("unbuilt:sram:cell   not built\n")
+    return [str(CASES / "config.toml"), str(tmp_path), str(tmp_path / "pending")]
+
+
+def test_command_line(tmp_path):
+    assert design.main(folder(tmp_path, json.dumps({"checks": {"spec": {}}}))) == 0
+
+
+@pytest.mark.parametrize("report", ["{not json", json.dumps({"checks": {}})])
+def test_garbled_or_partial_report_fails(tmp_path, report):
+    assert design.main(folder(tmp_path, report)) == 1
+
+
+def test_missing_report_fails(tmp_path):
+    assert design.main([str(CASES / "config.toml"), str(tmp_path), str(tmp_path / "pending")]) == 1
