@@ -5,7 +5,7 @@ import pytest
 
 from calm.checks import programming
 
-CASE = (Path(__file__).parent / "cases" / "programming" / "tt.log").read_text()
+CASE = (Path(__file__).parent / "cases" / "programming" / "tt.txt").read_text()
 
 
 def rows(text=CASE):
