@@ -4,11 +4,11 @@ PYTHON := .venv/bin/python
 CONFIG := signoff/fgtrim.toml
 BLOCKS := fgcell programmer fgtrim
 
-.PHONY: all test views checks signoff pytest clean
+.PHONY: all test views checks signoff numerics datasheet pytest clean
 
-all: checks signoff
+all: checks signoff numerics datasheet
 
-test: pytest checks signoff
+test: pytest checks signoff numerics
 
 .venv/installed: pyproject.toml
 	python3 -m venv .venv
@@ -31,6 +31,13 @@ signoff: views
 	signoff run $(CONFIG) -v | tee build/signoff.txt
 	tail -n 1 build/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
 	$(PYTHON) -m calm.checks.design $(CONFIG) build/signoff/fgtrim signoff/pending
+
+# Halving the largest step and changing the integrator at tt must leave the programming figures
+numerics: signoff
+	$(PYTHON) -m calm.checks.numerics $(CONFIG) signoff/pending
+
+datasheet: signoff
+	$(PYTHON) -m calm.datasheet $(CONFIG) build/signoff/fgtrim/spec/values.csv doc/fgtrim.md
 
 clean:
 	rm -rf build

@@ -9,6 +9,13 @@ Programming five targets on fgtrim from the erased state, with the run-mode read
 .param i_ref = 50n
 .param fg_start = 2.0
 
+* Largest step and integrator, changed only by the numerics test (0 keeps the gear of the options,
+* 1 takes the trapezoidal rule)
+.param max_step = 10u
+.param trapezoidal = 0
+.csparam max_step = {max_step}
+.csparam trapezoidal = {trapezoidal}
+
 vdd vdd 0 pwl(0 {vddfg} {window + 3m} {vddfg} {window + 4m} {vdd})
 vx vx 0 pwl(0 {vx_prog} {window + 2m} {vx_prog} {window + 3m} {vdd})
 vprog prog 0 pwl(0 {vddfg} {window + 1m} {vddfg} {window + 1.01m} 0)
@@ -48,11 +55,14 @@ repeat 32
   end
 end
 alterparam fg_start = $&middle
+if trapezoidal > 0
+  option method=trap
+end
 
 foreach target 1.6 2.0 2.4 2.8 3.2
   alterparam vtarg = $target
   reset
-  tran 1u 47m 0 10u
+  tran 1u 47m 0 $&max_step
   let iinj = i(vline) - i(v.xinj.vsense)
   let stress = v(xdut.fg) - v(vd)
   meas tran release find v(vcg) at=2u

@@ -2,7 +2,7 @@
 
 fgtrim is the trim block of CALM: a continuous-time floating-gate cell (`fgcell`) with its programmer and mode switches, on sg13_hv devices. It stores an analog voltage as charge on a floating gate (FG), programs it by hot-electron injection under feedback, and reads it out on the control gate VCG. The cell follows "Continuous-Time Programming of Floating-Gate Transistors", section 4, and the programmer section 5.
 
-This page starts as the block's description and grows into its datasheet. Today only `fgcell` is drawn and signed off; the programmer and the whole block are not built yet.
+This page is the block's description and grows into its datasheet. fgcell, the programmer and fgtrim are drawn and pass drc, lvs and pex. The programmer is described in `doc/programmer.md`.
 
 ## fgcell
 
@@ -23,6 +23,32 @@ The device table in `blocks/fgcell.py` is the one source of both views. mfg, mi1
 | couple.drain_ratio | 0.0017 | 0.0016 | 0.0019 | at most 0.005 |
 
 These come from `benches/couple.sp` on the extracted cell, in the signoff run of `make test`. The bench solves the FG charge at which the cell's own loop holds VCG at 2.0 V, releases FG, steps VCG by 100 mV and then VD by 0.5 V. By hand from the same extracted netlist (`python -m calm.checks.divider build/extracted/fgcell.spice`), Ccg is 150.0 fF and the total on FG is 164.6 fF, which gives 0.918 and 0.0017. The hand total counts the full gate capacitance of mfg, which runs in weak inversion and has less, so the bench ratio comes out a little higher.
+
+## fgtrim
+
+fgtrim places the programmer and fgcell side by side and joins their shared nets (VDD, VSS, VCG, VS, VB1 and IREF, which is also the VB2 bias of mi2) with Metal4 risers between them. The floating gate `fg` and the source `vs` are labelled in the top cell, so the benches reach them as `xdut.fg` and `xdut.vs`.
+
+| port | run mode | program mode |
+|---|---|---|
+| VDD | vdd | vddfg |
+| VSS | 0 V | 0 V |
+| VX | vdd | 4.8 V |
+| VD | 1.0 V | 0 V |
+| VTUN | vdd | vdd |
+| VTARG | any | the target, settled before PROG rises |
+| VCG | stored voltage | ramps to VTARG |
+| IREF | 50 nA in | 50 nA in |
+| PROG | 0 | vddfg |
+| START | 0 | a pulse restarts a latched cell |
+
+### Specification
+
+The table below comes from the signoff run of `make` (`signoff run signoff/fgtrim.toml`) on the extracted cells, at the three corners and, for the `_mc` twins, on ten mismatch samples at tt. `make` rewrites it after each run. read_lo, fg_stress and start_shift are the project's design rows.
+
+<!-- table written by calm/datasheet.py from a signoff run; do not edit -->
+<!-- end of table -->
+
+The programming bench (`benches/program.sp`) solves the erased charge once, then programs the five targets from it in one run, each in a 40 ms window followed by the exit order below and a run-mode read-back. `calm.checks.programming` turns its per-target lines into the figures. The design rows are stretch rows of the configuration, so signoff prints them at every corner; `calm.checks.design` holds them to their limits against the open-item list.
 
 ## Operating rules
 
