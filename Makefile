@@ -4,11 +4,11 @@ PYTHON := .venv/bin/python
 CONFIG := signoff/fgtrim.toml
 BLOCKS := fgcell programmer fgtrim
 
-.PHONY: all test views checks signoff numerics datasheet pytest clean
+.PHONY: all test views checks antenna signoff schematic numerics datasheet pytest clean
 
-all: checks signoff numerics datasheet
+all: checks antenna signoff schematic numerics datasheet
 
-test: pytest checks signoff numerics
+test: pytest checks antenna signoff schematic numerics
 
 .venv/installed: pyproject.toml
 	python3 -m venv .venv
@@ -23,6 +23,15 @@ checks: views
 	$(PYTHON) -m calm.checks.floating rules/floating.toml
 	$(PYTHON) -m calm.checks.guard $(BLOCKS:%=build/gds/%.gds)
 
+# The kit's antenna deck on every block that holds the floating gate, which can take no diode
+antenna: views
+	for block in fgcell fgtrim; do \
+	    $${PYTHON_EXE:-$(PYTHON)} $$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py \
+	        --path=build/gds/$$block.gds --antenna_only --run_dir=build/antenna/$$block > build/antenna-$$block.txt \
+	        || { tail -n 20 build/antenna-$$block.txt; exit 1; }; \
+	    tail -n 3 build/antenna-$$block.txt; \
+	done
+
 pytest: views
 	$(PYTHON) -m pytest -q
 
@@ -32,8 +41,12 @@ signoff: views
 	tail -n 1 build/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
 	$(PYTHON) -m calm.checks.design $(CONFIG) build/signoff/fgtrim signoff/pending
 
+# Every locked row on the schematics, before extraction
+schematic: signoff
+	$(PYTHON) -m calm.checks.schematic $(CONFIG) signoff/fgtrim.limits.toml signoff/pending
+
 # Halving the largest step and changing the integrator at tt must leave the programming figures
-numerics: signoff
+numerics: schematic
 	$(PYTHON) -m calm.checks.numerics $(CONFIG) signoff/pending
 
 datasheet: signoff

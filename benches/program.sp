@@ -24,6 +24,8 @@ vtun vtun 0 {vdd}
 vtarg vtarg 0 {vtarg}
 vstart start 0 0
 iref irefsupply iref {i_ref}
+* the reference source's own capacitance; without it the latch stalled ngspice on the schematic
+ciref iref 0 1p
 virefsupply irefsupply 0 {vddfg}
 
 * Erased state, closed for the operating point and released at 1 us. Open, the switches leak below

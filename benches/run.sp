@@ -15,6 +15,8 @@ vtarg vtarg 0 1.0
 vprog prog 0 0
 vstart start 0 0
 iref irefsupply iref {i_ref}
+* the reference source's own capacitance; without it the latch stalled ngspice on the schematic
+ciref iref 0 1p
 virefsupply irefsupply 0 {vdd}
 
 * Stored value, solved so that the cell's own loop holds VCG at vcg_stored, released at 1 us

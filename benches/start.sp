@@ -14,8 +14,11 @@ vline line 0 0
 vtun vtun 0 {vdd}
 vtarg vtarg 0 pwl(0 {prog_vtarg_lo} 1.5m {prog_vtarg_lo} 1.51m {prog_vtarg_lo - 0.1})
 vprog prog 0 {vddfg}
-vstart start 0 pwl(0 0 2m 0 2.00001m {vddfg} 2.004m {vddfg} 2.00401m 0)
+* START has edges of 100 ns. With 10 ns edges ngspice stalled at ff_cold once the OTA pair grew.
+vstart start 0 pwl(0 0 2m 0 2.0001m {vddfg} 2.004m {vddfg} 2.0041m 0)
 iref irefsupply iref {i_ref}
+* the reference source's own capacitance; without it the latch stalled ngspice on the schematic
+ciref iref 0 1p
 virefsupply irefsupply 0 {vddfg}
 
 vfg fgset 0 {fg_start}

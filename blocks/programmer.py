@@ -21,10 +21,10 @@ DEVICES = {
     # microsecond, and msink's overlap would otherwise kick the 50 nA reference far off.
     "mdecap": {"kind": "nmosHV", "w": 10.0, "l": 10.0, "ng": 2, "d": "vss", "g": "tailg", "s": "vss", "b": "vss"},
     # OTA: its output oa is high while VTARG is above VCG
-    "mina": {"kind": "nmosHV", "w": 4.0, "l": 1.0, "ng": 2, "d": "oa", "g": "vcgo", "s": "tail", "b": "vss"},
-    "minb": {"kind": "nmosHV", "w": 4.0, "l": 1.0, "ng": 2, "d": "om", "g": "vtarg", "s": "tail", "b": "vss"},
-    "mloada": {"kind": "pmosHV", "w": 2.0, "l": 1.0, "d": "oa", "g": "om", "s": "vdd", "b": "vdd"},
-    "mloadb": {"kind": "pmosHV", "w": 2.0, "l": 1.0, "d": "om", "g": "om", "s": "vdd", "b": "vdd"},
+    "mina": {"kind": "nmosHV", "w": 16.0, "l": 2.0, "ng": 4, "d": "oa", "g": "vcgo", "s": "tail", "b": "vss"},
+    "minb": {"kind": "nmosHV", "w": 16.0, "l": 2.0, "ng": 4, "d": "om", "g": "vtarg", "s": "tail", "b": "vss"},
+    "mloada": {"kind": "pmosHV", "w": 8.0, "l": 4.0, "ng": 2, "d": "oa", "g": "om", "s": "vdd", "b": "vdd"},
+    "mloadb": {"kind": "pmosHV", "w": 8.0, "l": 4.0, "ng": 2, "d": "om", "g": "om", "s": "vdd", "b": "vdd"},
     # a pair steers the full programming current out of the diode m2 while oa is above om, and into
     # VDD otherwise; m3 mirrors m2 into VS, k = 3
     "msteer": {"kind": "nmosHV", "w": 2.0, "l": 1.0, "d": "oo", "g": "oa", "s": "sink", "b": "vss"},
@@ -45,8 +45,9 @@ DEVICES = {
     "mclamp": {"kind": "pmosHV", "w": 4.0, "l": 0.6, "d": "clampd", "g": "vtarg", "s": "vcg", "b": "vcg"},
     "mclampon": {"kind": "nmosHV", "w": 4.0, "l": 0.6, "d": "clampd", "g": "prog", "s": "vss", "b": "vss"},
     # run-mode I1 bias, VB1 pulled to VDD in program mode
-    "mb1sink": {"kind": "nmosHV", "w": 0.5, "l": 4.0, "d": "vb1", "g": "iref", "s": "b1s", "b": "vss"},
-    "mb1on": {"kind": "nmosHV", "w": 1.0, "l": 0.6, "d": "b1s", "g": "progb", "s": "vss", "b": "vss"},
+    # the switch sits above the sink, so that no node floats in program mode
+    "mb1on": {"kind": "nmosHV", "w": 1.0, "l": 0.6, "d": "vb1", "g": "progb", "s": "b1s", "b": "vss"},
+    "mb1sink": {"kind": "nmosHV", "w": 0.5, "l": 4.0, "d": "b1s", "g": "iref", "s": "vss", "b": "vss"},
     "mb1diode": {"kind": "pmosHV", "w": 0.5, "l": 2.0, "d": "vb1", "g": "vb1", "s": "vdd", "b": "vdd"},
     "mb1off": {"kind": "pmosHV", "w": 1.0, "l": 0.6, "d": "vb1", "g": "progb", "s": "vdd", "b": "vdd"},
     # mode and start inverters

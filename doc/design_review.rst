@@ -42,21 +42,25 @@ and nothing covers the finding until then.
        schematic.
      - serious
      - The project's own schematic proof at the three corners and on ten samples.
-     - Not built yet. Issue 7 builds it; until then the row ``schematic:fgtrim:*`` stays open.
+     - ``calm.checks.schematic`` in ``make test`` runs every bench of a locked row with
+       ``signoff sim --schematic`` at the three corners and on the ten samples, and holds each
+       figure to the locked limit.
    * - 5
      - VCG read at the 10% current point falls inside the latch snap, so converge_error moved with
        the integrator and the step.
      - serious
      - converge_error is taken from the injected charge.
      - ``benches/program.sp`` takes VCGq from the injected charge, with Ccg measured on the plateau
-       (``calm.checks.programming``). The numerics test is not built yet (issue 6).
+       (``calm.checks.programming``). ``calm.checks.numerics`` in ``make test`` holds converge_mv to
+       1 mV and residual_mv to 0.2 mV when the largest step is halved and when the integrator is
+       the trapezoidal rule.
    * - 6
      - The trapezoidal rule left a ringing drain current in the latched hold, which moved the
        read-back of the 1.6 V target by 4.8 mV.
      - serious
      - The benches use the gear integrator.
-     - gear is set in the ``[spice]`` options of ``signoff/fgtrim.toml``. The numerics test is not
-       built yet (issue 6).
+     - gear is set in the ``[spice]`` options of ``signoff/fgtrim.toml``, and the numerics test
+       (``calm.checks.numerics``) changes the integrator as well as the step.
    * - 7
      - A START that pulls the OTA output low puts about 53 uA through Mfg and overshoots the 1.6 V
        target within a few microseconds.
@@ -86,7 +90,8 @@ and nothing covers the finding until then.
      - serious
      - 40 ms windows, and the window length printed as a lower bound.
      - The programming bench uses 40 ms windows and prints the window length where injection never
-       ends. The mirror_ratio fault is not built yet (issue 6).
+       ends. The mirror_ratio fault (m3 with one finger of six) printed 17.9 ms at ff_cold and
+       14.5 ms at tt in the signoff run, and is caught by program_time.
    * - 11
      - A quarter-area Ccg moved drain_coupling only to about 0.008, under the old limit.
      - minor

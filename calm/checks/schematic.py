@@ -1,0 +1,122 @@
+"""The proof before extraction: every locked row of fgtrim on the schematics, at each corner and on
+each mismatch sample, held to its limit.
+
+Usage: python -m calm.checks.schematic CONFIG LIMITS PENDING"""
+
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+from calm.checks import design
+
+KEY = "schematic:fgtrim:"
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class SchematicError(RuntimeError):
+    pass
+
+
+def rows(limits: dict) -> list:
+    """The binding rows: (name, bench, figure, side, bound, samples)."""
+    found = []
+    for row in limits.get("spec", []):
+        if row.get("stretch"):
+            continue
+        bench, figure = row["figure"].split(".", 1)
+        sides = [side for side in ("min", "max") if side in row]
+        if len(sides) != 1:
+            raise SchematicError(f"row {row['name']} needs exactly one of min and max")
+        found.append((row["name"], bench, figure, sides[0], float(row[sides[0]]), bool(row.get("samples"))))
+    if not found:
+        raise SchematicError("the limits file has no binding row")
+    return found
+
+
+def runs(folder: Path) -> dict:
+    """{point: {figure: value}} from the run folders that signoff sim leaves for one bench, one
+    folder a corner or sample (tt, ss_hot, tt_sample_3). A run that printed no figure has none."""
+    found = {}
+    for run in sorted(folder.iterdir()) if folder.is_dir() else []:
+        match = re.fullmatch(r"(tt|ss_hot|ff_cold)(_sample_\d+)?", run.name)
+        if not match:
+            continue
+        figures = {}
+        for log in ("run.log", "post.log"):
+            path = run / log
+            text = path.read_text(errors="replace") if path.exists() else ""
+            for name, value in re.findall(rf"(?m)^(\w+)\s*=\s*({NUMBER})\s*$", text):
+                figures[name] = float(value)
+        found[run.name.replace("_sample_", " sample ")] = figures
+    return found
+
+
+def judge(table: list, measured: dict, pending: set) -> tuple:
+    """Lines and the verdict. A row that misses is open if a pending schematic key covers it, and a
+    pending key that covers no miss must be narrowed or removed."""
+    lines, failed, opened, missed = [], False, False, set()
+    keys = {key: key[len(KEY):].rstrip("*") for key in pending if key.startswith(KEY)}
+    for name, bench, figure, side, bound, sampled in table:
+        points = {point: values for point, values in measured.get(bench, {}).items() if ("sample" in point) == sampled}
+        expected = 10 if sampled else 3
+        misses = []
+        if len(points) < expected:
+            misses.append(f"{len(points)} of {expected} runs printed figures")
+        for point, values in sorted(points.items()):
+            if figure not in values:
+                misses.append(f"no {figure} at {point}")
+            elif not (values[figure] >= bound if side == "min" else values[figure] <= bound):
+                misses.append(f"{values[figure]:g} at {point}")
+        limit = f"{'at least' if side == 'min' else 'at most'} {bound:g}"
+        if not misses:
+            worst = (min if side == "min" else max)(values[figure] for values in points.values())
+            lines.append(f"pass {name}: {worst:g} ({limit})")
+            continue
+        missed.add(name)
+        covered = any(name.startswith(prefix) for prefix in keys.values())
+        lines.append(f"{'open' if covered else 'fail'} {name} ({limit}): {'; '.join(misses)}")
+        opened |= covered
+        failed |= not covered
+    for key, prefix in sorted(keys.items()):
+        if not any(name.startswith(prefix) for name in missed):
+            lines.append(f"fail {key}: nothing fails under it: narrow or remove the row")
+            failed = True
+    return lines, "FAIL" if failed else "OPEN" if opened else "PASS"
+
+
+def simulate(config: str, bench: str) -> Path:
+    """Run one bench on the schematics and return the folder of its runs, emptied first so that no
+    earlier run can stand in for a failed one."""
+    name = tomllib.loads(Path(config).read_text()).get("name", Path(config).stem)
+    folder = Path("build") / "signoff" / f"{name}.sim.{bench}" / "spec" / bench
+    shutil.rmtree(folder, ignore_errors=True)
+    subprocess.run(["signoff", "sim", config, bench, "--schematic"], capture_output=True, text=True)
+    return folder
+
+
+def main(argv=None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 3:
+        print(__doc__.splitlines()[-1])
+        return 2
+    config, limits, pending = argv
+    try:
+        table = rows(tomllib.loads(Path(limits).read_text()))
+        keys = design.pending_keys(Path(pending).read_text())
+        measured = {bench: runs(simulate(config, bench)) for bench in sorted({row[1] for row in table})}
+    except (OSError, ValueError, KeyError, SchematicError) as error:
+        print(f"schematic: cannot check: {error}")
+        print("schematic: FAIL")
+        return 1
+    lines, verdict = judge(table, measured, keys)
+    for line in lines:
+        print(f"schematic: {line}")
+    print(f"schematic: {verdict}")
+    return 1 if verdict == "FAIL" else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

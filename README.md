@@ -11,7 +11,7 @@ make        # build every GDS and netlist from source and sign off
 make test   # the same, with the unit tests first
 ```
 
-Both make a virtual environment in `.venv` with the package and its dependencies (klayout, hdl21, ihp-hdl21, psutil, numpy, pytest).
+Both make a virtual environment in `.venv` with the package and its dependencies (klayout, hdl21, ihp-hdl21, psutil, numpy, pytest). After the layouts and netlists are built, both run the project's own layout checks (declared floating nets, guard rings and the kit's antenna deck), `signoff run`, the design checks on its figures, the proof on the schematics and the numerics test. `make` also rewrites the specification table of `doc/fgtrim.md` from the run.
 
 ## Tools
 
@@ -27,5 +27,9 @@ The project needs these tools on the PATH: KLayout, Magic, Netgen, ngspice and `
 | `blocks/` | one generator a block, writing `build/gds/BLOCK.gds` and `build/netlist/BLOCK.spice` |
 | `views/` | the generated netlists, committed so that signoff can compare them with a fresh build |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
-| `doc/` | design notes and the design review table |
-| `tests/` | pytest |
+| `benches/` | the ngspice decks that signoff runs (coupling, programming, run mode, START, programmer transfer) |
+| `models/` | the hot-electron injection model that the benches add to the kit's models |
+| `rules/` | the declared floating nets |
+| `study/` | decks and runs outside CI; `signoff/fgtrim-study.toml` adds the crossing corners |
+| `doc/` | the datasheet of fgtrim, the programmer report and the design review table |
+| `tests/` | pytest; `cases/` holds inputs we write, `faults/` the patches that signoff plants |

@@ -46,9 +46,32 @@ fgtrim places the programmer and fgcell side by side and joins their shared nets
 The table below comes from the signoff run of `make` (`signoff run signoff/fgtrim.toml`) on the extracted cells, at the three corners and, for the `_mc` twins, on ten mismatch samples at tt. `make` rewrites it after each run. read_lo, fg_stress and start_shift are the project's design rows.
 
 <!-- table written by calm/datasheet.py from a signoff run; do not edit -->
+| row | limit | tt | ss_hot | ff_cold | worst of the samples |
+|---|---|---|---|---|---|
+| cg_coupling | at least 0.9 | 0.9429 | 0.9478 | 0.9368 |  |
+| drain_coupling | at most 0.005 | 0.001706 | 0.001552 | 0.001888 |  |
+| converge_error | at most 25 mV | 5.638 | 0.3573 | 6.938 | 7.009 |
+| program_time | at most 10 ms | 2.908 | 1.503 | 3.594 | 3.044 |
+| cal_residual | at most 2 mV | 0.25 | 0.21 | 0.375 | 0.3625 |
+| run_current | at most 40 nA | 21.08 | 24.28 | 18.72 | 24.63 |
+| resolution (stretch) | at least 13 | 12.64 | 12.9 | 12.06 | 12.11 |
+| read_lo (stretch) | at least 0.3 V | 1.231 | 1.021 | 1.519 |  |
+| fg_stress (stretch) | at most 3.6 V | 3.017 | 3.102 | 2.95 |  |
+| start_shift (stretch) | at most 5 mV |  |  | 1.722 |  |
 <!-- end of table -->
 
 The programming bench (`benches/program.sp`) solves the erased charge once, then programs the five targets from it in one run, each in a 40 ms window followed by the exit order below and a run-mode read-back. `calm.checks.programming` turns its per-target lines into the figures. The design rows are stretch rows of the configuration, so signoff prints them at every corner; `calm.checks.design` holds them to their limits against the open-item list.
+
+## Design changes and the attempts behind them
+
+Each change below was made because a run missed a row or left too little margin. The figures name the run that showed the miss.
+
+| run | what it showed | change |
+|---|---|---|
+| `signoff sim signoff/fgtrim-study.toml program_try --corner tt --schematic`, with the OTA output loading m2 directly | VCGq 129 mV below the 3.2 V target: the cell latched as soon as I1 began to fall, because a narrow, long mfg raises FG steeply as its current drops | a steering pair between the OTA and m2, so I1 goes from full to zero within a few millivolts of VTARG |
+| `signoff run signoff/fgtrim.toml`, clamp pMOS in the VDD well | cal_residual 5.41 mV at ss_hot: with its body at VDD, the clamp conducted near VCG = VTARG for the 3.2 V target only, which moved that end point by 7 mV | the clamp in a well of its own at VCG, gated by VTARG, and cut off in run mode |
+| `signoff sim signoff/fgtrim.toml start` at the three corners | a START pulse stored 0.72 fC at ff_cold and 1.77 fC at tt, above Ccg x 5 mV: the latched VCG came down at the 10 nA of mi2 while VS, and so Vsd, stayed high | a sink of about 0.25 uA on VCG while START is high |
+| `signoff run signoff/fgtrim.toml`, OTA pair 2 x 2/1 um | converge_error_mc 20.7 mV on one of ten samples, 4.3 mV from the limit | the pair at 4 x 4/2 um a side and the loads at 8/4 um, after which the worst sample read 7.7 mV |
 
 ## Operating rules
 
