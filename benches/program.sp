@@ -78,6 +78,7 @@ foreach target 1.6 2.0 2.4 2.8 3.2
   let t10 = -1
   meas tran t10 when i(v.xinj.vsense)=0.1*source fall=1 from=2u to=40m
   let ccg = slope_charge / (slope_b - slope_a)
+  wrdata vcg_$target v(vcg) i(v.xinj.vsense)
   echo "programmed target $target release $&release charge $&charge ccg $&ccg fgmax $&fgmax readback $&readback end $&t10 window 40e-3"
 end
 .endc

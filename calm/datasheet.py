@@ -26,8 +26,8 @@ def table(config: dict, text: str) -> str:
     for row in rows:
         found.setdefault(row["row"], {})[row["where"]] = (float(row["value"]), row.get("unit", ""))
     specs = {row["name"]: row for row in config.get("include_spec", []) + config.get("spec", [])}
-    lines = ["| row | limit | " + " | ".join(CORNERS) + " | worst of the samples |",
-             "|---|---|" + "---|" * len(CORNERS) + "---|"]
+    lines = ["| row | limit | " + " | ".join(CORNERS) + " | worst of the samples | worst | margin |",
+             "|---|---|" + "---|" * len(CORNERS) + "---|---|---|"]
     for name, row in specs.items():
         if name.endswith("_mc") or name not in found:
             continue
@@ -38,8 +38,12 @@ def table(config: dict, text: str) -> str:
         cells = [f"{values[corner][0]:.4g}" if corner in values else "" for corner in CORNERS]
         samples = [value for value, _ in found.get(name + "_mc", {}).values()]
         worst = (min if side == "min" else max)(samples) if samples else None
+        pick = min if side == "min" else max
+        overall = pick([value for value, _ in values.values()] + samples)
+        margin = overall - row[side] if side == "min" else row[side] - overall
         label = name + (" (stretch)" if row.get("stretch") else "")
-        lines.append(f"| {label} | {limit} | " + " | ".join(cells) + f" | {'' if worst is None else f'{worst:.4g}'} |")
+        lines.append(f"| {label} | {limit} | " + " | ".join(cells) + f" | {'' if worst is None else f'{worst:.4g}'} "
+                     f"| {overall:.4g} | {margin:.3g} {unit}".rstrip() + " |")
     return "\n".join(lines)
 
 

@@ -29,7 +29,8 @@ and nothing covers the finding until then.
      - serious
      - 2 to 4 uA of programming current in a narrow, long Mfg, and VS held high at every corner.
      - program_time at the three corners and on ten samples, on the extracted fgtrim, in every
-       signoff run. The ss -40 C crossing is not run yet (issue 7).
+       signoff run. The ss -40 C crossing in the study took 4.65 ms (``doc/fgtrim.md``,
+       Crossings).
    * - 3
      - A row with samples runs at the typical corner only, so the programming rows were never
        simulated at ss_hot and ff_cold.
@@ -44,7 +45,8 @@ and nothing covers the finding until then.
      - The project's own schematic proof at the three corners and on ten samples.
      - ``calm.checks.schematic`` in ``make test`` runs every bench of a locked row with
        ``signoff sim --schematic`` at the three corners and on the ten samples, and holds each
-       figure to the locked limit.
+       figure to the locked limit. Every corner passes, and every sample but one: sample 10 reads a
+       2.16 mV residual on the schematic, so ``schematic:fgtrim:cal_residual_mc*`` stays open.
    * - 5
      - VCG read at the 10% current point falls inside the latch snap, so converge_error moved with
        the integrator and the step.
@@ -82,8 +84,8 @@ and nothing covers the finding until then.
        the residual at 2.0 V grows to 4 to 10 mV.
      - serious
      - The lowest target must read at 0.3 V or more at every corner and crossing.
-     - program.read_lo_v is held at 0.3 V by ``calm.checks.design`` at every corner. The crossings
-       are not run yet (issue 7).
+     - program.read_lo_v is held at 0.3 V by ``calm.checks.design`` at every corner. At the four
+       crossings of the study it read 0.71 V or more.
    * - 10
      - With a 12 ms window the mirror_ratio fault never latched, printed no time, and counted as a
        catch.

@@ -6,7 +6,8 @@
 vsense d line 0
 
 * The 1 pA floor keeps the slope finite when Is snaps off; at 1 fA the latch of the cell stalled
-* ngspice. It moves the result by 5e-7 at 1 nA.
-binj fg line i = {inj_iref} * (sqrt(i(vsense)^2 + 1e-24) / {inj_isref})^{inj_alpha}
-+ * exp((v(s) - v(d) - {inj_vref}) / {inj_vinj})
+* ngspice. It moves the result by 5e-7 at 1 nA. Is and Vsd are bounded far outside any real bias,
+* because gmin stepping in an operating point can try currents that overflow the square.
+binj fg line i = {inj_iref} * (sqrt(min(max(i(vsense), -1), 1)^2 + 1e-24) / {inj_isref})^{inj_alpha}
++ * exp((min(v(s) - v(d), 10) - {inj_vref}) / {inj_vinj})
 .ends fginj

@@ -16,8 +16,8 @@ noise,ff_cold,1.5,uV,layout
 
 def test_rows_by_corner_and_worst_sample():
     lines = datasheet.table(CONFIG, VALUES).splitlines()
-    assert lines[2] == "| gain | at least 50 dB | 60 | 55 |  | 52 |"
-    assert lines[3] == "| noise (stretch) | at most 2 uV |  |  | 1.5 |  |"
+    assert lines[2] == "| gain | at least 50 dB | 60 | 55 |  | 52 | 52 | 2 dB |"
+    assert lines[3] == "| noise (stretch) | at most 2 uV |  |  | 1.5 |  | 1.5 | 0.5 uV |"
 
 
 def test_worst_sample_in_either_order():

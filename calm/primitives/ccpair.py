@@ -1,9 +1,6 @@
 """Common-centroid differential pair: fingers in the order A B B A (repeated), with end dummies."""
 
-from calm import pcells, rows
 from calm.primitives import dummies
-
-FINGER_GAP = 1500
 
 
 def pattern(fingers: int) -> str:
@@ -17,18 +14,7 @@ def pair(cell, names: tuple, kind: str, w: float, l: float, fingers: int, nets: 
     """The pair as Fingers, dummies included. names and nets give A and B: nets are (s, d, g) triples,
     and each named device has total width w, split over its fingers. Dummies tie to rail."""
     order = "D" + pattern(fingers) + "D"
-    placed, count = [], {"A": 0, "B": 0, "D": 0}
-    for letter in order:
-        if letter == "D":
-            finger = dummies.dummy(cell, f"{names[0]}_dummy{count['D']}", kind, w / fingers, l, rail, x, y)
-        else:
-            index = "AB".index(letter)
-            device = pcells.mos(cell, f"{names[index]}_{count[letter]}", kind, w / fingers, l, 1, x, y)
-            finger = rows.Finger(device, dict(zip(("s", "d", "g"), nets[index])))
-        count[letter] += 1
-        placed.append(finger)
-        x = finger.device.bbox().right + FINGER_GAP
-    return placed
+    return dummies.place_row(cell, order, "AB", names, nets, kind, w / fingers, l, rail, x, y)
 
 
 def centroid(placed: list, name: str) -> float:

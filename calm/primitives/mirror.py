@@ -1,9 +1,6 @@
 """Ratioed, interdigitated current mirrors with shorted end dummies."""
 
-from calm import pcells, rows
 from calm.primitives import dummies
-
-FINGER_GAP = 1500
 
 
 def pattern(reference: int, output: int) -> str:
@@ -36,18 +33,7 @@ def mirror(cell, names: tuple, kind: str, w_finger: float, l: float, counts: tup
     names and counts give the reference and output devices and their finger counts; nets gives each
     one's (s, d, g). Dummies tie to rail."""
     order = "D" + pattern(*counts) + "D"
-    placed, count = [], {"R": 0, "O": 0, "D": 0}
-    for letter in order:
-        if letter == "D":
-            finger = dummies.dummy(cell, f"{names[0]}_dummy{count['D']}", kind, w_finger, l, rail, x, y)
-        else:
-            index = "RO".index(letter)
-            device = pcells.mos(cell, f"{names[index]}_{count[letter]}", kind, w_finger, l, 1, x, y)
-            finger = rows.Finger(device, dict(zip(("s", "d", "g"), nets[index])))
-        count[letter] += 1
-        placed.append(finger)
-        x = finger.device.bbox().right + FINGER_GAP
-    return placed
+    return dummies.place_row(cell, order, "RO", names, nets, kind, w_finger, l, rail, x, y)
 
 
 def ratio(placed: list, names: tuple) -> float:

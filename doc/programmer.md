@@ -7,12 +7,12 @@ We put the steering pair between the OTA and the mirror because a plain OTA outp
 | part | devices | what it does |
 |---|---|---|
 | reference | mref, mdecap | IREF (50 nA) into a diode; it is also the VB2 bias of the cell's mi2. mdecap holds the bias line while the cell latches |
-| program bias | mtailon, mtailoff, mtail, msink | on only in program mode: the OTA tail (about 0.25 uA) and the steered current (about 1 uA) |
-| OTA | mina, minb (common-centroid pair), mloada, mloadb | VCG on mina, VTARG on minb, output `oa` |
+| program bias | mtailon, mtailoff, mtail, msink | on only in program mode: the OTA tail and the steered current, each about 1 uA |
+| OTA | mina, minb (common-centroid pair, 4 fingers of 4/2 um a side), mloada, mloadb | VCG on mina, VTARG on minb, output `oa` |
 | steering and mirror | msteer, mdump, m2, m3 (interdigitated, 2:6 fingers), moff | the rectifying mirror; moff holds m2 off in run mode |
-| START | mpassn, mpassp, mstart, mstartp, mstartn | START cuts the OTA's VCG input from VCG and pulls it low, so the OTA asks for the full current and no more |
-| clamp | mshift, mshiftbias, mclampoff, mclamp | after the latch, VCG is held about a threshold difference above VTARG, so FG stays low |
-| run bias | mb1sink, mb1on, mb1diode, mb1off | VB1 for the cell's mi1 in run mode (about 10 nA), pulled to VDD in program mode |
+| START | mpassn, mpassp, mstart, mstartp, mstartn, mboost, mbooston | START cuts the OTA's VCG input from VCG and pulls it low, so the OTA asks for the full current and no more; while START is high a sink of about 0.2 uA brings a latched VCG down quickly |
+| clamp | mclamp, mclampon | after the latch, VCG is held a pMOS threshold above VTARG, so FG stays low; mclamp sits in a well of its own at VCG, so the level does not depend on the target |
+| run bias | mb1on, mb1sink, mb1diode, mb1off | VB1 for the cell's mi1 in run mode (about 10 nA), pulled to VDD in program mode |
 | mode | mprogp, mprogn | PROGB |
 
 ## Transfer
@@ -21,17 +21,21 @@ We put the steering pair between the OTA and the mirror because a plain OTA outp
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| full programming current (VCG 200 mV below VTARG) | 2.93 uA | 2.79 uA | 3.18 uA |
-| VCG - VTARG where the current falls to half | -0.14 mV | -0.12 mV | -0.15 mV |
-| current at VCG = VTARG - 10 mV | 2.92 uA | 2.77 uA | 3.16 uA |
-| current at VCG = VTARG + 2 mV | 4.8 nA | 31.5 nA | 0.64 nA |
-| current at VCG = VTARG + 10 mV and above | 0.15 pA | 40 pA | 0.02 pA |
+| full programming current (VCG 200 mV below VTARG) | 2.93 uA | 2.79 uA | 3.17 uA |
+| VCG - VTARG where the current falls to half | -0.08 mV | -0.06 mV | -0.09 mV |
+| current at VCG = VTARG - 10 mV | 2.91 uA | 2.77 uA | 3.15 uA |
+| current at VCG = VTARG + 2 mV | 0.17 pA | 42 pA | 0.78 nA |
+| current at VCG = VTARG + 10 mV and above | 0.15 pA | 40 pA | 0.13 nA |
 
-Above VTARG the current into VS is only leakage. At ss_hot its 40 pA injects about 6e-15 A, which moves 150 fF by less than 0.04 mV in a 40 ms window.
+Above VTARG the current into VS is only leakage. Its largest value, 0.13 nA at ff_cold, injects about 1.6e-14 A at 4.2 V, which moves 137 fF by about 5 uV in a 40 ms window.
+
+## Holding VS at every corner
+
+The design review suggested a replica of M1 and mi2 that sets VX, so that VS, and with it Vsd of mfg, would not move with M1's threshold. We did not build it. VX is held at 4.8 V in program mode, and VS then ranges from 4.09 V at ff_cold to 4.34 V at ss_hot. Because injection is fastest where VS is highest, the spread helps at the hot corner and costs at the cold one. The slowest case is the slow cold crossing of the study, where the 3.2 V target took 4.65 ms, less than half of the 10 ms limit (`doc/fgtrim.md`, Crossings). The full programming current of about 3 uA, in the middle of the 2 to 4 uA range, gives that margin.
 
 ## A first programming run
 
-`study/program_try.sp` programs the 3.2 V target once, on the schematics of fgcell and the programmer, with VX at 4.8 V in program mode. It solves the erased charge at VCG = 1.0 V, and measures the end point from charge as the specification defines it. These figures come from `signoff sim signoff/fgtrim-study.toml program_try --corner CORNER --schematic`; they are a preview of the programming rows, which the programming bench will measure on the extracted block.
+`study/program_try.sp` programs the 3.2 V target once, on the schematics of fgcell and the programmer, with VX at 4.8 V in program mode. It solves the erased charge at VCG = 1.0 V, and measures the end point from charge as the specification defines it. These figures come from `signoff sim signoff/fgtrim-study.toml program_try --corner CORNER --schematic`, run with the programmer as it stood after the steering pair went in and before the OTA pair and the clamp changed; they are kept as the first look at the programming rows, which `benches/program.sp` now measures on the extracted block (`doc/fgtrim.md`).
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
