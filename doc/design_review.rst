@@ -114,12 +114,11 @@ Second review of the plan
 
 A second review read the plan and the specification and found four more cases, with nothing
 simulated. Each was run here in the shortest form that shows it, on the extracted fgcell at tt
-through the study configuration ``signoff/fgtrim-study.toml``, or worked by hand where the part
-that shows it is not built yet. All four held for the plan. The fixes belong to the programmer
-and to fgtrim, which are not built yet, so the rules are written into ``doc/fgtrim.md``. The lock
-of the open-item list takes no new rows but ``tool:`` ones, so until fgtrim exists these cases
-stand under its locked rows (``fgtrim:spec:converge_error*`` and ``fgtrim:spec:cal_residual*``),
-which stay open.
+through the study configuration ``signoff/fgtrim-study.toml``, or worked by hand with the locked
+injection constants. All four held for the plan. The rules are written into ``doc/fgtrim.md``, and
+the status column says what of each fix is built. The lock of the open-item list takes no new rows
+but ``tool:`` ones, so the cases that are not fixed are recorded here and in ``doc/fgtrim.md``
+rather than on that list.
 
 .. list-table::
    :header-rows: 1
@@ -148,11 +147,12 @@ which stay open.
        VDD) or leaves Mi1 injecting at full Vsd.
      - By hand with the locked injection constants: 10 nA at 4.2 V injects 0.79 pA, which moves
        150 fF by 5.3 mV per millisecond.
-     - Not built yet. The exit order is VD to its run value, PROG low, VX down, VDD down, with the
-       charge injected during the exit held by a limit.
+     - Partly. ``benches/program.sp`` leaves program mode in the order VD to its run value, PROG
+       low, VX down, VDD down, with millisecond ramps. No limit on the charge injected during the
+       exit is built.
    * - 4
      - Injection starts at the release whenever VCG is below VTARG, so a VTARG that settles late
        overprograms the cell.
      - By hand: 3 uA at 4.2 V injects 134 pA, which moves 150 fF by 0.89 V per millisecond.
-     - Not built yet. VTARG must be settled before PROG rises and held until PROG falls, and the
-       START entry of the port table says so.
+     - Written into the block's description: in ``doc/fgtrim.md`` the port table and the operating
+       rules say that VTARG is settled before PROG rises and held until PROG falls.

@@ -144,7 +144,7 @@ Before the injection model bounded Is and Vsd, four samples (3, 4, 6 and 9) stop
 
 ## Operating rules
 
-These rules come from the second review of the plan (see `doc/design_review.rst`) and bind the programmer and the block when they are built.
+These rules come from the second review of the plan (see `doc/design_review.rst`). The benches keep the second and the fourth. The first and the third are not met yet: in run mode VX and VTUN still follow vdd, as the port table above has them, and the programming bench starts from the erased state solved in program mode, without START, as the specification defines it.
 
 - In run mode VX, VTUN and the well of m1 and mfg are held at one fixed voltage of at most 3.0 V, not at the supply. VCG follows VX at about Ct/Ccg volts per volt (1.02 V/V measured on fgcell at tt), so a read-out tied to the supply would move with it.
 - VTARG is settled before PROG rises and held until PROG falls. Injection starts as soon as the cell is released below VTARG, whether or not START is pulsed.
