@@ -128,7 +128,17 @@ Each change below was made because a run missed a row or left too little margin.
 
 ## The proof on the schematics
 
-`calm.checks.schematic` runs the coupling, programming and run benches on the schematics. Every corner and every sample meets every row but one: sample 10 of the programming bench reads a calibrated residual of 2.16 mV against the 2.0 mV limit, because one of its five end points sits 2.2 mV off the line of the others. The same sample reads 0.31 mV on the extracted netlist. The row `schematic:fgtrim:cal_residual_mc*` stays open with that figure.
+`calm.checks.schematic` runs the coupling, programming and run benches on the schematics. Every corner and every sample meets every row but one: sample 10 of the programming bench reads a calibrated residual of 2.16 mV against the 2.0 mV limit, because one of its five end points sits 2.2 mV off the line of the others. The same sample reads 0.31 mV on the extracted netlist.
+
+We read this as numerical. The schematic has no wiring capacitance, so its latch is faster than the extracted one, and on the schematic a read-back moves by millivolts when only the step or the integrator changes, where the extracted ones move by less than 0.1 mV (the numerics test). Three attempts, each `signoff sim signoff/fgtrim.toml program --corner tt --schematic --at ...`, moved the miss from one sample to another rather than removing it:
+
+| attempt | worst calibrated residual on the schematic |
+|---|---|
+| largest step halved to 5 us | 3.34 mV at tt, 3.01 mV on sample 7 (sample 10: 1.29 mV) |
+| trapezoidal integrator | 2.16 mV on sample 10 |
+| largest step quartered to 2.5 us | 2.03 mV on sample 3 |
+
+The row `schematic:fgtrim:cal_residual_mc*` stays open with 2.16 mV, its figure in the gate.
 
 Before the injection model bounded Is and Vsd, four samples (3, 4, 6 and 9) stopped at a latch with ngspice's "timestep too small" and printed no figure. These attempts each ran the failing runs again:
 
