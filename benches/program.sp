@@ -24,7 +24,7 @@ vtun vtun 0 {vdd}
 vtarg vtarg 0 {vtarg}
 vstart start 0 0
 iref irefsupply iref {i_ref}
-* the reference source's own capacitance; without it the latch stalled ngspice on the schematic
+* the reference source's own capacitance
 ciref iref 0 1p
 virefsupply irefsupply 0 {vddfg}
 

@@ -15,7 +15,7 @@ vtarg vtarg 0 1.0
 vprog prog 0 0
 vstart start 0 0
 iref irefsupply iref {i_ref}
-* the reference source's own capacitance; without it the latch stalled ngspice on the schematic
+* the reference source's own capacitance
 ciref iref 0 1p
 virefsupply irefsupply 0 {vdd}
 

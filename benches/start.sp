@@ -17,7 +17,7 @@ vprog prog 0 {vddfg}
 * START has edges of 100 ns. With 10 ns edges ngspice stalled at ff_cold once the OTA pair grew.
 vstart start 0 pwl(0 0 2m 0 2.0001m {vddfg} 2.004m {vddfg} 2.0041m 0)
 iref irefsupply iref {i_ref}
-* the reference source's own capacitance; without it the latch stalled ngspice on the schematic
+* the reference source's own capacitance
 ciref iref 0 1p
 virefsupply irefsupply 0 {vddfg}
 
