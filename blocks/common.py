@@ -65,3 +65,9 @@ def write_gds(layout: kdb.Layout, name: str) -> Path:
     options.write_context_info = False
     layout.write(str(path), options)
     return path
+
+
+def write_block(module: h.Module, layout: kdb.Layout, generator: str) -> None:
+    """Both views of a block: its netlist and its GDS."""
+    write_netlist(module, generator)
+    write_gds(layout, module.name)

@@ -57,9 +57,7 @@ def draw(top, devices: dict = DEVICES) -> dict:
 
 
 def main():
-    common.write_netlist(schematic(), "blocks/fgcell.py")
-    layout_, _ = layout()
-    common.write_gds(layout_, NAME)
+    common.write_block(schematic(), layout()[0], "blocks/fgcell.py")
 
 
 if __name__ == "__main__":

@@ -94,9 +94,7 @@ def layout():
 
 
 def main():
-    common.write_netlist(schematic(), "blocks/fgtrim.py")
-    layout_, _ = layout()
-    common.write_gds(layout_, NAME)
+    common.write_block(schematic(), layout()[0], "blocks/fgtrim.py")
 
 
 if __name__ == "__main__":

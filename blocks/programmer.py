@@ -108,9 +108,7 @@ def draw(top, devices: dict = DEVICES) -> dict:
 
 
 def main():
-    common.write_netlist(schematic(), "blocks/programmer.py")
-    layout_, _ = layout()
-    common.write_gds(layout_, NAME)
+    common.write_block(schematic(), layout()[0], "blocks/programmer.py")
 
 
 if __name__ == "__main__":
