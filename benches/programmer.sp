@@ -6,16 +6,17 @@ Programmer transfer: current into VS against VCG - VTARG, in program mode
 .param i_ref = 50n
 
 vdd vdd 0 {vddfg}
+vx vx 0 4.8
 vtarg vtarg 0 {vtarg}
 vcg vcg 0 {vtarg}
 vprog prog 0 {vddfg}
 vstart start 0 0
 vvs vs 0 {vs_prog}
-vb1 vb1 0 {vddfg}
+vb1 vb1 0 4.8
 iref vdd iref {i_ref}
 cref iref 0 100f
 
-xdut vdd 0 vcg vtarg prog start vs vb1 iref programmer
+xdut vdd 0 vx vcg vtarg prog start vs vb1 iref programmer
 
 .control
 dc vcg 2.2 2.6 0.5m

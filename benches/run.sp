@@ -1,16 +1,19 @@
-Run-mode supply current of fgtrim, with a stored value on the cell
+Run-mode supply current and supply rejection of fgtrim, with a stored value on the cell
 
-* VD sits low enough under VS to keep mfg saturated and far from injection. IREF comes from a supply
-* of its own, so it is not counted.
+* VX and VTUN sit at the fixed run reference. VD sits low enough under VS to keep mfg saturated and
+* far from injection. IREF comes from a supply of its own, so it is not counted. The stored charge
+* is read at the corner's vdd, then with VDD at 3.0 V, 3.6 V and 3.0 V again, 1 ms apart. The two
+* reads at 3.0 V are averaged, so a slow drift of VCG does not count as supply rejection.
+.param vx_run = 3.0
 .param vd_run = 1.0
 .param vcg_stored = 2.0
 .param i_ref = 50n
 .param fg_start = 2.0
 
-vdd vdd 0 {vdd}
-vx vx 0 {vdd}
+vdd vdd 0 pwl(0 {vdd} 2m {vdd} 2.1m 3.0 3m 3.0 3.1m 3.6 4m 3.6 4.1m 3.0)
+vx vx 0 {vx_run}
 vd vd 0 {vd_run}
-vtun vtun 0 {vdd}
+vtun vtun 0 {vx_run}
 vtarg vtarg 0 1.0
 vprog prog 0 0
 vstart start 0 0
@@ -45,11 +48,15 @@ repeat 32
 end
 alterparam fg_start = $&middle
 reset
-tran 1u 2m 0 10u
+tran 1u 5m 0 10u
 let supply = -(i(vdd) + i(vx))
 meas tran supply_avg avg supply from=1m to=2m
-meas tran vcg_held find v(vcg) at=2m
+meas tran vcg_before find v(vcg) at=3m
+meas tran vcg_high find v(vcg) at=4m
+meas tran vcg_after find v(vcg) at=5m
 let current_na = supply_avg * 1e9
+let supply_mv = abs(vcg_high - (vcg_before + vcg_after) / 2) * 1000
 echo "current_na = $&current_na"
+echo "supply_mv = $&supply_mv"
 .endc
 .end

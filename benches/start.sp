@@ -11,7 +11,7 @@ Charge injected by a START pulse into an fgtrim cell that is latched high
 vdd vdd 0 {vddfg}
 vx vx 0 {vx_prog}
 vline line 0 0
-vtun vtun 0 {vdd}
+vtun vtun 0 {vx_prog}
 vtarg vtarg 0 pwl(0 {prog_vtarg_lo} 1.5m {prog_vtarg_lo} 1.51m {prog_vtarg_lo - 0.1})
 vprog prog 0 {vddfg}
 * START has edges of 100 ns. With 10 ns edges ngspice stalled at ff_cold once the OTA pair grew.
@@ -56,9 +56,10 @@ meas tran charge integ iinj from=2m to=3m
 meas tran source_peak max i(v.xinj.vsense) from=2m to=2.1m
 meas tran relatched find v(vcg) at=3m
 meas tran fg_latched find v(xdut.fg) at=1.99m
-meas tran slope_a find v(vcg) at=20u
+* Ccg from the ramp toward prog_vtarg_lo, which at ff 125 C ends 140 us after the release
+meas tran slope_a find v(vcg) at=30u
 meas tran slope_b find v(vcg) at=100u
-meas tran slope_charge integ iinj from=20u to=100u
+meas tran slope_charge integ iinj from=30u to=100u
 let ccg = slope_charge / (slope_b - slope_a)
 let charge_fc = charge * 1e15
 let shift_mv = charge / ccg * 1000

@@ -12,10 +12,10 @@ NAME = "fgtrim"
 PORTS = ["vdd", "vss", "vx", "vd", "vtun", "vtarg", "vcg", "iref", "prog", "start"]
 
 # Net of fgtrim on each port of the two blocks
-CELL = {"vdd": "vdd", "vss": "vss", "vx": "vx", "vd": "vd", "vtun": "vtun", "vcg": "vcg", "vs": "vs", "fg": "fg",
+CELL = {"vss": "vss", "vx": "vx", "vd": "vd", "vtun": "vtun", "vcg": "vcg", "vs": "vs", "fg": "fg",
         "vb1": "vb1", "vb2": "iref"}
-PROGRAMMER = {"vdd": "vdd", "vss": "vss", "vcg": "vcg", "vtarg": "vtarg", "prog": "prog", "start": "start",
-              "vs": "vs", "vb1": "vb1", "iref": "iref"}
+PROGRAMMER = {"vdd": "vdd", "vss": "vss", "vx": "vx", "vcg": "vcg", "vtarg": "vtarg", "prog": "prog",
+              "start": "start", "vs": "vs", "vb1": "vb1", "iref": "iref"}
 # fg connects to nothing outside the cell; it and vs are labelled so that benches can reach them
 LABELLED = ["fg", "vs"]
 

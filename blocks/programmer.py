@@ -7,16 +7,21 @@ from calm import rows
 from calm.primitives import ccpair, mirror
 
 NAME = "programmer"
-PORTS = ["vdd", "vss", "vcg", "vtarg", "prog", "start", "vs", "vb1", "iref"]
+PORTS = ["vdd", "vss", "vx", "vcg", "vtarg", "prog", "start", "vs", "vb1", "iref"]
 
 # Sizes in um. iref is the reference diode and also the VB2 bias of the cell's mi2.
 DEVICES = {
     # reference, and the currents that are on only in program mode
+    # The mirrors keep their gates biased in both modes and are switched in their drains. Switching
+    # the gate line shared its charge with iref when PROG rose, so I1 and I2 of the cell collapsed
+    # for tens of microseconds and an erased cell entering from run mode rose toward the clamp.
+    # mbias, always on, keeps the latch kicks on the gate line off the reference node.
     "mref": {"kind": "nmosHV", "w": 5.0, "l": 4.0, "ng": 2, "d": "iref", "g": "iref", "s": "vss", "b": "vss"},
-    "mtail": {"kind": "nmosHV", "w": 40.0, "l": 2.0, "ng": 4, "d": "tail", "g": "tailg", "s": "vss", "b": "vss"},
-    "msink": {"kind": "nmosHV", "w": 56.0, "l": 2.0, "ng": 8, "d": "sink", "g": "tailg", "s": "vss", "b": "vss"},
-    "mtailon": {"kind": "nmosHV", "w": 1.0, "l": 0.6, "d": "iref", "g": "prog", "s": "tailg", "b": "vss"},
-    "mtailoff": {"kind": "nmosHV", "w": 1.0, "l": 0.6, "d": "tailg", "g": "progb", "s": "vss", "b": "vss"},
+    "mbias": {"kind": "nmosHV", "w": 1.0, "l": 0.6, "d": "iref", "g": "vdd", "s": "tailg", "b": "vss"},
+    "mtail": {"kind": "nmosHV", "w": 40.0, "l": 2.0, "ng": 4, "d": "taild", "g": "tailg", "s": "vss", "b": "vss"},
+    "msink": {"kind": "nmosHV", "w": 56.0, "l": 2.0, "ng": 8, "d": "sinkd", "g": "tailg", "s": "vss", "b": "vss"},
+    "mtailon": {"kind": "nmosHV", "w": 4.0, "l": 0.6, "d": "tail", "g": "prog", "s": "taild", "b": "vss"},
+    "msinkon": {"kind": "nmosHV", "w": 4.0, "l": 0.6, "d": "sink", "g": "prog", "s": "sinkd", "b": "vss"},
     # Gate capacitance on the bias line. The latch swings the sources of the steering pair within a
     # microsecond, and msink's overlap would otherwise kick the 50 nA reference far off.
     "mdecap": {"kind": "nmosHV", "w": 10.0, "l": 10.0, "ng": 2, "d": "vss", "g": "tailg", "s": "vss", "b": "vss"},
@@ -25,6 +30,11 @@ DEVICES = {
     "minb": {"kind": "nmosHV", "w": 16.0, "l": 2.0, "ng": 4, "d": "om", "g": "vtarg", "s": "tail", "b": "vss"},
     "mloada": {"kind": "pmosHV", "w": 8.0, "l": 4.0, "ng": 2, "d": "oa", "g": "om", "s": "vdd", "b": "vdd"},
     "mloadb": {"kind": "pmosHV", "w": 8.0, "l": 4.0, "ng": 2, "d": "om", "g": "om", "s": "vdd", "b": "vdd"},
+    # In run mode the tail is off, so both OTA outputs are pulled to VDD. Left to the leakage of the
+    # pair, they had no usable DC path at ff_cold, where the operating point fell back on ngspice's
+    # transient solution and left picoamps of false gate current on FG.
+    "mloadoff": {"kind": "pmosHV", "w": 1.0, "l": 0.6, "d": "om", "g": "prog", "s": "vdd", "b": "vdd"},
+    "moutoff": {"kind": "pmosHV", "w": 1.0, "l": 0.6, "d": "oa", "g": "prog", "s": "vdd", "b": "vdd"},
     # a pair steers the full programming current out of the diode m2 while oa is above om, and into
     # VDD otherwise; m3 mirrors m2 into VS, k = 3
     "msteer": {"kind": "nmosHV", "w": 2.0, "l": 1.0, "d": "oo", "g": "oa", "s": "sink", "b": "vss"},
@@ -44,15 +54,23 @@ DEVICES = {
     # VCG, so the level is the same for every target, and it is cut off in run mode.
     "mclamp": {"kind": "pmosHV", "w": 4.0, "l": 0.6, "d": "clampd", "g": "vtarg", "s": "vcg", "b": "vcg"},
     "mclampon": {"kind": "nmosHV", "w": 4.0, "l": 0.6, "d": "clampd", "g": "prog", "s": "vss", "b": "vss"},
-    # run-mode I1 bias, VB1 pulled to VDD in program mode
-    # the switch sits above the sink, so that no node floats in program mode
-    "mb1on": {"kind": "nmosHV", "w": 1.0, "l": 0.6, "d": "vb1", "g": "progb", "s": "b1s", "b": "vss"},
+    # run-mode I1 bias, VB1 pulled to VX in program mode. The diode, its pull-up and the stage that
+    # drives both switches sit in the VX domain with the cell's mi1, so I1 does not move with VDD.
+    # Driven from VDD, the switch ran as a follower and moved the sink's drain with the supply,
+    # which moved the stored VCG by 0.9 mV over 3.0 to 3.6 V at ss_hot. The switch sits above the
+    # sink, so that no node floats in program mode.
+    "mb1on": {"kind": "nmosHV", "w": 1.0, "l": 0.6, "d": "vb1", "g": "progbx", "s": "b1s", "b": "vss"},
     "mb1sink": {"kind": "nmosHV", "w": 0.5, "l": 4.0, "d": "b1s", "g": "iref", "s": "vss", "b": "vss"},
-    "mb1diode": {"kind": "pmosHV", "w": 0.5, "l": 2.0, "d": "vb1", "g": "vb1", "s": "vdd", "b": "vdd"},
-    "mb1off": {"kind": "pmosHV", "w": 1.0, "l": 0.6, "d": "vb1", "g": "progb", "s": "vdd", "b": "vdd"},
-    # mode and start inverters
-    "mprogp": {"kind": "pmosHV", "w": 1.0, "l": 0.6, "d": "progb", "g": "prog", "s": "vdd", "b": "vdd"},
-    "mprogn": {"kind": "nmosHV", "w": 0.5, "l": 0.6, "d": "progb", "g": "prog", "s": "vss", "b": "vss"},
+    "mb1diode": {"kind": "pmosHV", "w": 0.5, "l": 2.0, "d": "vb1", "g": "vb1", "s": "vx", "b": "vx"},
+    "mb1off": {"kind": "pmosHV", "w": 1.0, "l": 0.6, "d": "vb1", "g": "progbx", "s": "vx", "b": "vx"},
+    # progbx is high in run mode. In program mode a 10 nA sink discharges mprogxcap, so mi1 keeps
+    # the cell in its loop until the programmer's current has taken over (mi1 off after 8 us at
+    # tt, the full current there after 2 us).
+    "mprogxp": {"kind": "pmosHV", "w": 1.0, "l": 0.6, "d": "progbx", "g": "prog", "s": "vx", "b": "vx"},
+    "mprogxn": {"kind": "nmosHV", "w": 0.5, "l": 0.6, "d": "progbx", "g": "prog", "s": "progxs", "b": "vss"},
+    "mprogxsink": {"kind": "nmosHV", "w": 0.5, "l": 2.0, "d": "progxs", "g": "tailg", "s": "vss", "b": "vss"},
+    "mprogxcap": {"kind": "nmosHV", "w": 5.0, "l": 5.0, "d": "vss", "g": "progbx", "s": "vss", "b": "vss"},
+    # start inverter
     "mstartp": {"kind": "pmosHV", "w": 1.0, "l": 0.6, "d": "startb", "g": "start", "s": "vdd", "b": "vdd"},
     "mstartn": {"kind": "nmosHV", "w": 0.5, "l": 0.6, "d": "startb", "g": "start", "s": "vss", "b": "vss"},
 }
@@ -61,17 +79,17 @@ DEVICES = {
 PAIR = ("mina", "minb")
 MIRROR = ("m2", "m3")
 
-# pMOS in one VDD well inside an n-tap ring, nMOS inside a p-tap ring
+# pMOS in a VDD well inside an n-tap ring, the VB1 bias in a VX well, nMOS inside a p-tap ring
 REGIONS = [
-    ("prog_well", "ntap", "vdd", ["mloada", "mloadb", "mirror", "moff", "mpassp", "mb1diode", "mb1off",
-                                  "mprogp", "mstartp"]),
+    ("prog_well", "ntap", "vdd", ["mloada", "mloadb", "mloadoff", "moutoff", "mirror", "moff", "mpassp", "mstartp"]),
+    ("bias_well", "ntap", "vx", ["mb1diode", "mb1off", "mprogxp"]),
     ("clamp_well", "ntap", "vcg", ["mclamp"]),
-    ("prog_ring", "ptap", "vss", ["pair", "mtail", "msink", "mdecap", "msteer", "mdump", "mtailon", "mtailoff", "mref",
-                                  "mpassn", "mstart", "mboost", "mbooston", "mclampon", "mb1sink", "mb1on", "mprogn",
-                                  "mstartn"]),
+    ("prog_ring", "ptap", "vss", ["pair", "mbias", "mtail", "mtailon", "msink", "msinkon", "mdecap", "msteer", "mdump", "mref",
+                                  "mpassn", "mstart", "mboost", "mbooston", "mclampon", "mb1sink", "mb1on", "mprogxn",
+                                  "mprogxsink", "mprogxcap", "mstartn"]),
 ]
-TRACKS = ["vdd", "vcg", "vtarg", "prog", "progb", "start", "startb", "vcgo", "oa", "om", "oo", "vs", "sink",
-          "tail", "tailg", "iref", "clampd", "boost", "vb1", "b1s", "vss"]
+TRACKS = ["vdd", "vx", "vcg", "vtarg", "prog", "start", "startb", "vcgo", "oa", "om", "oo", "vs", "sink", "sinkd",
+          "tail", "taild", "tailg", "iref", "clampd", "boost", "vb1", "b1s", "progbx", "progxs", "vss"]
 
 
 def schematic():

@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as kdb
 
-from calm import tech
+from calm import geometry, tech
 
 # GDS property that carries a device's instance name, so checks can name the device they judge
 NAME_PROPERTY = 1
@@ -86,23 +86,21 @@ def mos(cell: kdb.Cell, name: str, kind: str, w: float, l: float, ng: int = 1, x
 
 def _gate_head(cell: kdb.Cell, gates: list, activ_top: int) -> kdb.Box:
     """Poly bar over the gate ends, with one contact and a Metal1 pad above the middle finger."""
-    from calm import route
-
     endcap = tech.nm(tech.rule("Gat_c"))
     contact = tech.nm(tech.rule("Cnt_a"))
     poly_enclosure = tech.nm(tech.rule("Cnt_d"))
     metal_space = tech.nm(tech.rule("M1_b"))
-    pad = route.area_pad("Metal1")
+    pad = geometry.area_pad("Metal1")
     # The pad must clear the diffusion strips, which end at the top of Activ.
     pad_bottom = activ_top + metal_space + 2 * tech.grid_nm()
     centre_y = pad_bottom + pad // 2
     middle = gates[len(gates) // 2]
     centre_x = middle.center().x
     head_half = max(contact // 2 + poly_enclosure, middle.width() // 2)
-    route.box(cell, "GatPoly", gates[0].left, activ_top + endcap, gates[-1].right, centre_y + contact // 2 + poly_enclosure)
-    route.box(cell, "GatPoly", centre_x - head_half, activ_top + endcap, centre_x + head_half, centre_y + contact // 2 + poly_enclosure)
-    route.centred(cell, "Cont", centre_x, centre_y, contact, contact)
-    return route.centred(cell, "Metal1", centre_x, centre_y, pad, pad)
+    geometry.box(cell, "GatPoly", gates[0].left, activ_top + endcap, gates[-1].right, centre_y + contact // 2 + poly_enclosure)
+    geometry.box(cell, "GatPoly", centre_x - head_half, activ_top + endcap, centre_x + head_half, centre_y + contact // 2 + poly_enclosure)
+    geometry.centred(cell, "Cont", centre_x, centre_y, contact, contact)
+    return geometry.centred(cell, "Metal1", centre_x, centre_y, pad, pad)
 
 
 def cmim(cell: kdb.Cell, name: str, w: float, l: float, x: int = 0, y: int = 0) -> Device:

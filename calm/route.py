@@ -3,21 +3,7 @@
 import klayout.db as kdb
 
 from calm import pcells, tech
-
-
-def layer_index(layout: kdb.Layout, name: str, purpose: str = "drawing") -> int:
-    number, datatype = tech.layer(name, purpose)
-    return layout.layer(number, datatype)
-
-
-def box(cell: kdb.Cell, name: str, left: int, bottom: int, right: int, top: int, purpose: str = "drawing") -> kdb.Box:
-    shape = kdb.Box(min(left, right), min(bottom, top), max(left, right), max(bottom, top))
-    cell.shapes(layer_index(cell.layout(), name, purpose)).insert(shape)
-    return shape
-
-
-def centred(cell: kdb.Cell, name: str, x: int, y: int, width: int, height: int, purpose: str = "drawing") -> kdb.Box:
-    return box(cell, name, x - width // 2, y - height // 2, x + width - width // 2, y + height - height // 2, purpose)
+from calm.geometry import area_pad, box, centred, layer_index
 
 
 def wire(cell: kdb.Cell, name: str, start: tuple, end: tuple, width: int, extend: int | None = None) -> kdb.Box:
@@ -30,17 +16,6 @@ def wire(cell: kdb.Cell, name: str, start: tuple, end: tuple, width: int, extend
     if y0 == y1:
         return box(cell, name, min(x0, x1) - reach, y0 - half, max(x0, x1) + reach, y0 + width - half)
     return box(cell, name, x0 - half, min(y0, y1) - reach, x0 + width - half, max(y0, y1) + reach)
-
-
-def area_pad(metal: str) -> int:
-    """Side of the smallest square pad on a metal that meets its minimum area."""
-    if metal == "TopMetal1":
-        return tech.snap(tech.nm(tech.rule("TM1_a")))
-    area = tech.rule("M1_d" if metal == "Metal1" else "Mn_d") * 1e6
-    side = tech.nm(tech.rule("M1_a" if metal == "Metal1" else "Mn_a"))
-    while side * side < area:
-        side += tech.grid_nm()
-    return tech.snap(side + 2 * tech.grid_nm())
 
 
 def via_stack(cell: kdb.Cell, x: int, y: int, bottom: str, top: str, pads: bool = True) -> dict:

@@ -45,8 +45,8 @@ and nothing covers the finding until then.
      - The project's own schematic proof at the three corners and on ten samples.
      - ``calm.checks.schematic`` in ``make test`` runs every bench of a locked row with
        ``signoff sim --schematic`` at the three corners and on the ten samples, and holds each
-       figure to the locked limit. Every corner passes, and every sample but one: sample 10 reads a
-       2.16 mV residual on the schematic, so ``schematic:fgtrim:cal_residual_mc*`` stays open.
+       figure to the locked limit. Every corner and every sample passes in the run of ``make
+       test`` (``doc/fgtrim.md``, "The proof on the schematics").
    * - 5
      - VCG read at the 10% current point falls inside the latch snap, so converge_error moved with
        the integrator and the step.
@@ -55,7 +55,12 @@ and nothing covers the finding until then.
      - ``benches/program.sp`` takes VCGq from the injected charge, with Ccg measured on the plateau
        (``calm.checks.programming``). ``calm.checks.numerics`` in ``make test`` holds converge_mv to
        1 mV and residual_mv to 0.2 mV when the largest step is halved and when the integrator is
-       the trapezoidal rule.
+       the trapezoidal rule. In the run of ``make test`` the half step moves them by 0.016 mV
+       and 0.018 mV at tt, and the trapezoidal rule by 0.12 mV and 0.11 mV. The trapezoidal run
+       did not change the integrator until this release of the block, because the bench's reset
+       read gear back from the options; the bench now sets it after each reset, and a test holds
+       that order. During the change, with the gates of the programmer's mirrors tied straight to
+       IREF, the trapezoidal rule latched the 2.4 V target 11.7 mV early.
    * - 6
      - The trapezoidal rule left a ringing drain current in the latched hold, which moved the
        read-back of the 1.6 V target by 4.8 mV.
@@ -69,31 +74,36 @@ and nothing covers the finding until then.
      - serious
      - START may never drive more than the full programming current.
      - ``benches/start.sp`` pulses START into a cell latched above its target; the stored shift,
-       charge over Ccg, is held at 5 mV at ff_cold by ``calm.checks.design``. The bench also prints
-       the peak source current of mfg, which overshoots the full current for well under a
-       microsecond at the START edge.
+       charge over Ccg, is held at 5 mV at ff_cold by ``calm.checks.design`` and reads 3.29 mV in
+       the signoff run. The bench also prints the peak source current of mfg, which overshoots the
+       full current for well under a microsecond at the START edge. Every programming run now
+       enters through START as well.
    * - 8
      - After the latch, FG rises to about 6.2 V with VD at 0 V, nearly twice the oxide rating over
        the drain of Mfg.
      - serious
      - The programmer keeps V(FG) - V(VD) at or below 3.6 V in program mode.
      - The programmer clamps VCG a pMOS threshold above VTARG after the latch.
-       program.fg_stress_v is held at 3.6 V by ``calm.checks.design`` at every corner.
+       program.fg_stress_v, taken from the start of the entry to the end of the exit, is held at
+       3.6 V by ``calm.checks.design`` at every corner, and reads at most 3.26 V in the signoff
+       run.
    * - 9
      - At ss_hot the 1.6 V target reads back near 0.05 to 0.2 V, where Mi2 leaves saturation, and
        the residual at 2.0 V grows to 4 to 10 mV.
      - serious
      - The lowest target must read at 0.3 V or more at every corner and crossing.
-     - program.read_lo_v is held at 0.3 V by ``calm.checks.design`` at every corner. At the four
-       crossings of the study it read 0.71 V or more.
+     - program.read_lo_v is held at 0.3 V by ``calm.checks.design`` at every corner, and reads at
+       least 0.61 V (ff_cold) in the signoff run, with VX at its run reference of 3.0 V.
    * - 10
      - With a 12 ms window the mirror_ratio fault never latched, printed no time, and counted as a
        catch.
      - serious
      - 40 ms windows, and the window length printed as a lower bound.
      - The programming bench uses 40 ms windows and prints the window length where injection never
-       ends. The mirror_ratio fault (m3 with one finger of six) printed 17.9 ms at ff_cold and
-       14.5 ms at tt in the signoff run, and is caught by program_time.
+       ends. The mirror_ratio fault (the finger counts of m2 and m3 swapped, k = 1/3) printed
+       13.4 ms at ff_cold and 12.7 ms at tt, and is caught by program_time. Its earlier form, m3
+       with one finger of six, reads 9.31 ms at ff_cold on the design with its wells at VX and is
+       no longer caught; the design's margin absorbs it.
    * - 11
      - A quarter-area Ccg moved drain_coupling only to about 0.008, under the old limit.
      - minor
@@ -107,22 +117,22 @@ and nothing covers the finding until then.
      - minor
      - The bench solves the preset in each run and prints VCG after the release.
      - ``benches/program.sp`` solves the erased charge by bisection in each run and prints
-       program.vcg_erased_v.
+       program.vcg_erased_v, VCG just after the release, and program.erased_run_v, the erased
+       cell's read in run mode before the entry.
 
 Second review of the plan
 -------------------------
 
 A second review read the plan and the specification and found four more cases, with nothing
-simulated. Each was run here in the shortest form that shows it, on the extracted fgcell at tt
+simulated. Each was first run here in the shortest form that shows it, on the extracted fgcell at tt
 through the study configuration ``signoff/fgtrim-study.toml``, or worked by hand with the locked
-injection constants. All four held for the plan. The rules are written into ``doc/fgtrim.md``, and
-the status column says what of each fix is built. The lock of the open-item list takes no new rows
-but ``tool:`` ones, so the cases that are not fixed are recorded here and in ``doc/fgtrim.md``
-rather than on that list.
+injection constants. All four held for the plan. The status column says what covers each case now,
+and names the run that shows it; "the signoff run" is ``signoff run signoff/fgtrim.toml`` in
+``make test`` on the extracted cells.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 34 30 32
+   :widths: 4 30 30 36
 
    * - #
      - case
@@ -134,25 +144,81 @@ rather than on that list.
        that does nothing passes every check.
      - ``signoff sim signoff/fgtrim-study.toml start_bias --corner tt``: with the erased charge
        solved at 3 uA, VCG moved from 1.00 V to 1.96 V when I1 fell to 10 nA.
-     - Not built yet. Every programming run enters from run mode and pulses START, and all five
-       targets must finish within the converge_error limit.
+     - Fixed. ``benches/program.sp`` releases the erased charge into run mode, raises VDD and VX,
+       then PROG, and pulses START once, with VD falling to 0 V during the pulse. The fault
+       ``dead_start`` (START unconnected) leaves the 1.6 V and 2.0 V targets latched near 2.1 V and
+       is caught by converge_error, 494 to 531 mV in the signoff run.
    * - 2
      - In run mode VCG follows VX at about Ct/Ccg volts per volt, and VX is tied to the supply.
      - ``signoff sim signoff/fgtrim-study.toml supply_follow --corner tt``: a 100 mV step of VDD,
        VX and VTUN together moved VCG by 102 mV (1.02 V/V).
-     - Not built yet. fgtrim holds VX, VTUN and the well of M1 and Mfg at one fixed voltage of at
-       most 3.0 V in run mode, and a check reads one stored charge at 3.0 V and 3.6 V supply.
+     - Fixed. VX, VTUN and the well of mfg, m1 and mi1 sit at a fixed 3.0 V in run mode, and the
+       VB1 diode, its pull-up and the stage that switches them are in the VX domain.
+       ``benches/run.sp`` reads one stored charge at VDD of 3.0 V and 3.6 V; run.supply_mv is at
+       most 0.029 mV (ss_hot) in the signoff run, held at 2 mV by ``calm.checks.design``.
    * - 3
      - Leaving program mode in the wrong order either forward-biases M1's source junction (VX above
        VDD) or leaves Mi1 injecting at full Vsd.
      - By hand with the locked injection constants: 10 nA at 4.2 V injects 0.79 pA, which moves
        150 fF by 5.3 mV per millisecond.
-     - Partly. ``benches/program.sp`` leaves program mode in the order VD to its run value, PROG
-       low, VX down, VDD down, with millisecond ramps. No limit on the charge injected during the
-       exit is built.
+     - Fixed, with one change of order. ``benches/program.sp`` leaves in the order VD to its run
+       value, VX down, PROG low, VDD down, each over 1 ms, and prints program.exit_shift_mv, at
+       most 0.021 mV (ff_cold) in the signoff run, held at 1 mV by ``calm.checks.design``. With
+       PROG falling before VX, the clamp let go while the run-mode loop at 4.8 V sat above it, and
+       VCG ran up to VX: FG - VD reached 4.53 V at tt (``signoff sim signoff/fgtrim.toml program
+       --corner tt`` during this change).
    * - 4
      - Injection starts at the release whenever VCG is below VTARG, so a VTARG that settles late
        overprograms the cell.
      - By hand: 3 uA at 4.2 V injects 134 pA, which moves 150 fF by 0.89 V per millisecond.
      - Written into the block's description: in ``doc/fgtrim.md`` the port table and the operating
        rules say that VTARG is settled before PROG rises and held until PROG falls.
+
+Third review of the plan
+------------------------
+
+A third review worked cases by hand on the plan as extended for the run-mode repair and for
+release 2. Findings 1, 5 and 6 concern the trim block and are kept here. The others concern the
+array, the SRAM and the CI budget, and are recorded with those blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 22 36
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - With mi1 on the VX well but its VB1 diode on VDD, mi1's Vsg moves with VDD, and I1 falls by
+       decades at 3.6 V.
+     - serious
+     - The VB1 diode, its pull-up and the stage that switches them have their sources and wells at
+       VX, and run_current counts the diode.
+     - run.supply_mv at every corner in the signoff run, held at 2 mV by ``calm.checks.design``,
+       and ``tests/test_programmer.py``, which holds those devices in the VX domain. The switch
+       under the diode was first driven from VDD; it ran as a follower and moved the stored VCG by
+       0.575 mV at tt (``signoff sim signoff/fgtrim.toml run`` during this change), which the VX
+       stage took to 0.0015 mV.
+   * - 5
+     - Entering from run mode latches an erased cell at VTARG plus the clamp before START. With VD
+       at 0 V, FG - VD reaches 3.67 V at ss_hot.
+     - serious
+     - VD stays at its run value through PROG until START has set the full current, and falls
+       during the pulse.
+     - program.fg_stress_v, taken over the entry, the window and the exit, at most 3.26 V (ss_hot)
+       in the signoff run. Two more causes of a latch at entry were found and mended: the PROG
+       edge shared the charge of the tail bias line with IREF, so I1 and I2 of the cell collapsed
+       for tens of microseconds, and mi1 turned off before the mirror had started. Either let the
+       3.2 V target rise toward the clamp (FG - VD 3.78 V at tt).
+   * - 6
+     - For the 3.2 V target the erased VCG is below VTARG at entry, so injection would begin at PROG
+       and program_time would read short.
+     - minor
+     - Fixed by finding 5: with VD at its run value, Vsd of mfg stays near 3.3 V before START, so
+       the full current injects only about 1 pA there. VCG just after the release reads 3 mV
+       higher for the targets that carry the full current before START than for those that sit
+       latched (tt), out of a ramp of 2.2 V.
+     - program_time, timed from the end of the START pulse, at every corner and on the ten
+       samples in the signoff run.

@@ -25,9 +25,10 @@ def main(run: Path, out: Path) -> None:
     figure, axis = plt.subplots(figsize=(6.4, 3.6), dpi=100)
     for row in rows:
         data = numpy.loadtxt(run / f"vcg_{row['target']:.1f}")
-        shown = data[:, 0] < 5e-3
-        axis.plot(data[shown, 0] * 1e3, data[shown, 1], label=f"VTARG {row['target']:.1f} V")
-    axis.set_xlabel("time after the release (ms)")
+        after = data[:, 0] - row["start"]
+        shown = (after > -0.3e-3) & (after < 4e-3)
+        axis.plot(after[shown] * 1e3, data[shown, 1], label=f"VTARG {row['target']:.1f} V")
+    axis.set_xlabel("time after the end of START (ms)")
     axis.set_ylabel("VCG (V)")
     axis.set_title("Programming five targets from the erased state, tt, extracted")
     axis.legend(fontsize=8)

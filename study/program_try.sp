@@ -8,7 +8,7 @@ Programming one target on fgcell with the programmer, schematic study
 
 vdd vdd 0 {vddfg}
 vx vx 0 {vx_prog}
-vtun vtun 0 {vdd}
+vtun vtun 0 {vx_prog}
 vline line 0 0
 vtarg vtarg 0 {vtarg}
 vprog prog 0 {vddfg}
@@ -22,8 +22,8 @@ spreset fg fgset close 0 preset
 shold vcg cgset close 0 preset
 .model preset sw vt=0.5 vh=0.1 ron=1 roff=1e21
 
-xdut vdd 0 vx vd vtun vcg vs fg vb1 iref fgcell
-xprog vdd 0 vcg vtarg prog start vs vb1 iref programmer
+xdut 0 vx vd vtun vcg vs fg vb1 iref fgcell
+xprog vdd 0 vx vcg vtarg prog start vs vb1 iref programmer
 xinj fg vs vd line fginj inj_iref={inj_iref} inj_isref={inj_isref} inj_vref={inj_vref} inj_alpha={inj_alpha} inj_vinj={inj_vinj}
 
 .control

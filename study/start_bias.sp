@@ -10,7 +10,7 @@ Program-mode VCG of an erased fgcell when I1 falls from the full programming cur
 
 vdd vdd 0 {vddfg}
 vx vx 0 {vx_prog}
-vtun vtun 0 {vdd}
+vtun vtun 0 {vx_prog}
 vd vd 0 0
 vb1 vb1 0 {vddfg}
 ib2 vdd vb2 {i_sink}
@@ -24,7 +24,7 @@ spreset fg fgset close 0 preset
 shold vcg cgset close 0 preset
 .model preset sw vt=0.5 vh=0.1 ron=1 roff=1e21
 
-xdut vdd 0 vx vd vtun vcg vs fg vb1 vb2 fgcell
+xdut 0 vx vd vtun vcg vs fg vb1 vb2 fgcell
 
 .control
 let low = 0

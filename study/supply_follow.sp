@@ -13,7 +13,7 @@ vx vx 0 pwl(0 {vdd} 20u {vdd} 21u {vdd - supply_step})
 vtun vtun 0 pwl(0 {vdd} 20u {vdd} 21u {vdd - supply_step})
 vd vd 0 {vd_run}
 ib1 vb1 0 {i_bias}
-xbias1 vb1 vb1 vdd vdd sg13_hv_pmos w=1u l=2u
+xbias1 vb1 vb1 vx vx sg13_hv_pmos w=1u l=2u
 ib2 vdd vb2 {i_bias}
 xbias2 vb2 vb2 0 0 sg13_hv_nmos w=1u l=4u
 
@@ -24,7 +24,7 @@ spreset fg fgset close 0 preset
 shold vcg cgset close 0 preset
 .model preset sw vt=0.5 vh=0.1 ron=1 roff=1e21
 
-xdut vdd 0 vx vd vtun vcg vs fg vb1 vb2 fgcell
+xdut 0 vx vd vtun vcg vs fg vb1 vb2 fgcell
 
 .control
 let low = 0

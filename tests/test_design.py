@@ -26,6 +26,8 @@ def test_clean_run_passes():
     ("read_lo", "ss_hot", "0.3", "0.2999"),
     ("fg_stress", "ss_hot", "3.6", "3.6001"),
     ("start_shift", "ff_cold", "5", "5.0001"),
+    ("exit_shift", "ss_hot", "1", "1.0001"),
+    ("supply_hold", "ss_hot", "2", "2.0001"),
 ])
 def test_just_past_each_limit(row, where, good, bad):
     line = next(line for line in VALUES.splitlines() if line.startswith(f"{row},{where},"))
@@ -41,6 +43,8 @@ def test_worst_of_unequal_values_in_either_order(order):
     result = dict(line.split(": ", 1) for line in verdict(text)[0])
     assert result["pass read_lo"].startswith("1 (at least 0.3) at ss_hot")
     assert result["pass fg_stress"].startswith("3.1 (at most 3.6) at ss_hot")
+    assert result["pass exit_shift"].startswith("0.2 (at most 1) at ss_hot")
+    assert result["pass supply_hold"].startswith("0.9 (at most 2) at ss_hot")
 
 
 def test_miss_on_the_pending_list_is_open_and_a_met_row_must_go():
@@ -50,13 +54,15 @@ def test_miss_on_the_pending_list_is_open_and_a_met_row_must_go():
     assert result == "FAIL" and any("remove the row" in line for line in lines)
 
 
-def test_missing_figure_fails():
-    text = "\n".join(line for line in VALUES.splitlines() if not line.startswith("start_shift"))
+@pytest.mark.parametrize("row", ["start_shift", "exit_shift", "supply_hold"])
+def test_missing_figure_fails(row):
+    text = "\n".join(line for line in VALUES.splitlines() if not line.startswith(row))
     lines, result = verdict(text)
-    assert result == "FAIL" and "fail start_shift: no value in the run" in lines
+    assert result == "FAIL" and f"fail {row}: no value in the run" in lines
 
 
-@pytest.mark.parametrize("text", ["", "a,b\n1,2\n", "row,where,value\nread_lo,tt,high\n"])
+@pytest.mark.parametrize("text", ["", "a,b\n1,2\n", "row,where,value\nread_lo,tt,high\n",
+                                  "row,where,value\nsupply_hold,tt,\n", "row,where,value\nexit_shift,tt,0.1 mV\n"])
 def test_garbled_values_fail(text):
     with pytest.raises(design.DesignError):
         design.values(text)

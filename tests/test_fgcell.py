@@ -43,7 +43,7 @@ def test_netlist_follows_the_device_table(netlist):
 
 def test_floating_gate_has_no_tie(netlist):
     assert ".SUBCKT fgcell" in netlist
-    assert re.search(r"^\+ vdd vss vx vd vtun vcg vs fg vb1 vb2\s*$", netlist, re.M)
+    assert re.search(r"^\+ vss vx vd vtun vcg vs fg vb1 vb2\s*$", netlist, re.M)
     touching = [(name, nets) for name, (nets, _, _) in instances(netlist).items() if "fg" in nets]
     assert sorted(name for name, _ in touching) == ["ccg", "mfg", "mtun"]
     assert not re.search(r"^[rRvV]", netlist, re.M)
@@ -61,6 +61,15 @@ def test_every_port_labelled_on_metal(drawn):
 def test_wells_and_rings(drawn):
     layout, top = drawn
     well = kdb.Region(top.begin_shapes_rec(route.layer_index(layout, "NWell"))).merged()
-    # one well at VDD for mi1, mfg and m1, one at VTUN for mtun
+    # one well at VX for mi1, mfg and m1, one at VTUN for mtun
     assert well.count() == 2
     assert top.bbox().width() < 40000 and top.bbox().height() < 40000
+
+
+def test_no_device_of_the_cell_sees_the_supply():
+    # mfg, m1 and mi1 sit in the VX well with mi1's source at VX, so run mode reads do not follow VDD
+    assert "vdd" not in fgcell.PORTS
+    assert all("vdd" not in row.values() for row in fgcell.DEVICES.values())
+    for name in ("mfg", "m1", "mi1"):
+        assert fgcell.DEVICES[name]["b"] == "vx"
+    assert fgcell.DEVICES["mi1"]["s"] == "vx"

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from calm.checks import numerics
@@ -45,3 +47,11 @@ def test_missing_or_garbled_run_fails(output, label):
 def test_label_with_a_decimal_point():
     text = "program tt trapezoidal=1.0: converge_mv=11.7, residual_mv=0.4"
     assert numerics.figures(text, "trapezoidal=1") == {"converge_mv": 11.7, "residual_mv": 0.4}
+
+
+def test_bench_sets_the_integrator_after_each_reset():
+    # reset reads the deck's options again, so a trapezoidal switch before it would do nothing
+    deck = (Path(__file__).parents[1] / "benches" / "program.sp").read_text()
+    loop = deck[deck.index("foreach target"):]
+    assert loop.index("reset") < loop.index("option method=trap") < loop.index("tran ")
+    assert "option method=trap" not in deck[:deck.index("foreach target")]

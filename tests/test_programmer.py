@@ -55,3 +55,24 @@ def test_start_cannot_bypass_the_steering_pair():
     # START acts only on the OTA's VCG input, so the current into VS stays that of msink times k
     gates = {row["g"] for row in programmer.DEVICES.values() if row["d"] in ("oo", "vs")}
     assert "start" not in gates and "startb" not in gates
+
+
+def test_run_bias_sits_in_the_vx_domain():
+    # the VB1 diode, its pull-up and the stage that switches them have their sources and wells at VX
+    for name in ("mb1diode", "mb1off", "mprogxp"):
+        row = programmer.DEVICES[name]
+        assert (row["s"], row["b"]) == ("vx", "vx")
+    switches = {name for name, row in programmer.DEVICES.items() if row["g"] == "progbx" and row["d"] != "vss"}
+    assert switches == {"mb1on", "mb1off"}
+    # nothing of the run bias is driven from a VDD-side gate
+    assert not {programmer.DEVICES[name]["g"] for name in ("mb1on", "mb1off")} & {"prog", "start", "startb"}
+
+
+def test_bias_gates_are_never_switched():
+    # the mirrors of IREF keep their gates biased, so PROG does not share charge with the cell's bias
+    for name in ("mtail", "msink", "mboost", "mprogxsink", "mdecap"):
+        assert programmer.DEVICES[name]["g"] == "tailg"
+    assert programmer.DEVICES["mb1sink"]["g"] == "iref"
+    bias = programmer.DEVICES["mbias"]
+    assert {bias["d"], bias["s"]} == {"iref", "tailg"} and bias["g"] == "vdd"
+    assert not [name for name, row in programmer.DEVICES.items() if "tailg" in (row["d"], row["s"]) and name != "mbias"]

@@ -14,6 +14,8 @@ ROWS = {
     "read_lo": "design:fgtrim:read_lo*",
     "fg_stress": "design:fgtrim:fg_stress*",
     "start_shift": "design:fgtrim:start_charge*",
+    "exit_shift": "design:fgtrim:exit_shift*",
+    "supply_hold": "design:fgtrim:supply_hold*",
 }
 
 

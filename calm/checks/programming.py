@@ -7,7 +7,8 @@ import re
 import sys
 from pathlib import Path
 
-FIELDS = ("target", "release", "charge", "ccg", "fgmax", "readback", "end", "window")
+FIELDS = ("target", "erased", "release", "charge", "exit", "slope_charge", "slope_a", "slope_b", "fgmax", "readback",
+          "start", "end", "window")
 LINE = re.compile(r"^programmed\b(.*)$", re.M)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 TARGETS = 5
@@ -33,27 +34,38 @@ def parse(text: str) -> list:
     found.sort(key=lambda row: row["target"])
     if len({row["target"] for row in found}) != TARGETS:
         raise ProgrammingError("a target was programmed twice")
-    if any(row["ccg"] <= 0 for row in found):
-        raise ProgrammingError("the plateau gave no positive control-gate capacitance")
     return found
 
 
-def figures(rows: list, release_time: float = 1.1e-6) -> dict:
-    """converge_mv, time_ms, residual_mv, resolution_bits, read_lo_v, fg_stress_v and vcg_erased_v."""
-    errors = [row["release"] + row["charge"] / row["ccg"] - row["target"] for row in rows]
+def plateau_ccg(row: dict) -> float:
+    """Ccg as the injected charge over the VCG step between two points of the plateau."""
+    step = row["slope_b"] - row["slope_a"]
+    if step <= 0 or row["slope_charge"] <= 0:
+        raise ProgrammingError(f"the {row['target']:g} V target shows no plateau, so Ccg is unknown")
+    return row["slope_charge"] / step
+
+
+def figures(rows: list) -> dict:
+    """converge_mv, time_ms, residual_mv, resolution_bits, read_lo_v, fg_stress_v, exit_shift_mv,
+    vcg_erased_v and erased_run_v."""
     low, high = rows[0], rows[-1]
+    # Every target starts from the same erased state, and only the highest ramps under every fault
+    ccg = plateau_ccg(high)
+    errors = [row["release"] + row["charge"] / ccg - row["target"] for row in rows]
     slope = (high["readback"] - low["readback"]) / (high["target"] - low["target"])
     residuals = [row["readback"] - (low["readback"] + slope * (row["target"] - low["target"])) for row in rows[1:-1]]
     worst = max(abs(value) for value in residuals)
-    end = high["end"] if high["end"] > 0 else high["window"]
+    time = high["end"] - high["start"] if high["end"] > 0 else high["window"]
     return {
         "converge_mv": 1000 * max(abs(value) for value in errors),
-        "time_ms": 1000 * (end - release_time),
+        "time_ms": 1000 * time,
         "residual_mv": 1000 * worst,
         "resolution_bits": math.log2((high["target"] - low["target"]) / max(worst, 1e-9)),
         "read_lo_v": low["readback"],
         "fg_stress_v": max(row["fgmax"] for row in rows),
+        "exit_shift_mv": 1000 * max(abs(row["exit"]) for row in rows) / ccg,
         "vcg_erased_v": max((row["release"] for row in rows), key=lambda value: abs(value - low["release"])),
+        "erased_run_v": max((row["erased"] for row in rows), key=lambda value: abs(value - low["erased"])),
     }
 
 

@@ -13,3 +13,13 @@ max = 3.6
 name = "start_shift"
 figure = "start.shift_mv"
 max = 5
+
+[[spec]]
+name = "exit_shift"
+figure = "program.exit_shift_mv"
+max = 1
+
+[[spec]]
+name = "supply_hold"
+figure = "run.supply_mv"
+max = 2

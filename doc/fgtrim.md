@@ -2,94 +2,124 @@
 
 fgtrim is the trim block of CALM: a continuous-time floating-gate cell (`fgcell`) with its programmer and mode switches, on sg13_hv devices. It stores an analog voltage as charge on a floating gate (FG), programs it by hot-electron injection under feedback, and reads it out on the control gate VCG. The cell follows "Continuous-Time Programming of Floating-Gate Transistors", section 4, and the programmer section 5.
 
-This page is the block's description and grows into its datasheet. fgcell, the programmer and fgtrim are drawn and pass drc, lvs and pex. The programmer is described in `doc/programmer.md`.
+This page is the block's description and its datasheet. fgcell, the programmer and fgtrim are drawn and pass drc, lvs and pex. The programmer is described in `doc/programmer.md`.
 
 ## fgcell
 
 | device | kit device | W/L (um) | d g s b | role |
 |---|---|---|---|---|
-| mfg | sg13_hv_pmos | 0.5/2 | vd fg vs vdd | floating-gate transistor, injects |
-| m1 | sg13_hv_pmos | 2/1 | vcg vs vx vdd | inverting amplifier |
-| mi1 | sg13_hv_pmos | 1/2 | vs vb1 vdd vdd | run-mode source current I1 |
+| mfg | sg13_hv_pmos | 0.5/2 | vd fg vs vx | floating-gate transistor, injects |
+| m1 | sg13_hv_pmos | 2/1 | vcg vs vx vx | inverting amplifier |
+| mi1 | sg13_hv_pmos | 1/2 | vs vb1 vx vx | run-mode source current I1 |
 | mi2 | sg13_hv_nmos | 1/4 | vcg vb2 vss vss | sink current I2 |
 | mtun | sg13_hv_pmos | 0.5/0.6 | vtun fg vtun vtun | tunnelling junction, in its own n-well |
 | ccg | cap_cmim | 10 x 10 | top fg, bottom vcg | control-gate capacitor |
 
-The device table in `blocks/fgcell.py` is the one source of both views. mfg, mi1 and m1 share the VDD well inside an n-tap ring, mi2 sits in a p-tap ring, and mtun has a well of its own at VTUN with its own n-tap ring. FG touches only the gates of mfg and mtun and the top plate of ccg, as `rules/floating.toml` declares. The Metal5 bottom plate of ccg lies under the whole top plate and shields it.
+The device table in `blocks/fgcell.py` is the one source of both views. mfg, mi1 and m1 share one n-well at VX inside an n-tap ring, mi2 sits in a p-tap ring, and mtun has a well of its own at VTUN with its own n-tap ring. No device of the cell touches VDD, so the cell has no VDD port. FG touches only the gates of mfg and mtun and the top plate of ccg, as `rules/floating.toml` declares. The Metal5 bottom plate of ccg lies under the whole top plate and shields it.
 
 | figure | tt | ss_hot | ff_cold | limit |
 |---|---|---|---|---|
-| couple.cg_ratio | 0.943 | 0.948 | 0.937 | at least 0.90 |
+| couple.cg_ratio | 0.944 | 0.948 | 0.938 | at least 0.90 |
 | couple.drain_ratio | 0.0017 | 0.0016 | 0.0019 | at most 0.005 |
 
-These come from `benches/couple.sp` on the extracted cell, in the signoff run of `make test`. The bench solves the FG charge at which the cell's own loop holds VCG at 2.0 V, releases FG, steps VCG by 100 mV and then VD by 0.5 V. By hand from the same extracted netlist (`python -m calm.checks.divider build/extracted/fgcell.spice`), Ccg is 150.0 fF and the total on FG is 164.6 fF, which gives 0.918 and 0.0017. The hand total counts the full gate capacitance of mfg, which runs in weak inversion and has less, so the bench ratio comes out a little higher.
+These come from `benches/couple.sp` on the extracted cell, in the signoff run of `make test`. The bench holds VX and VTUN at the run reference of 3.0 V, solves the FG charge at which the cell's own loop holds VCG at 2.0 V, releases FG, steps VCG by 100 mV and then VD by 0.5 V. By hand from the same extracted netlist (`python -m calm.checks.divider build/extracted/fgcell.spice`), Ccg is 150.0 fF and the total on FG is 164.6 fF, which gives 0.918 and 0.0017. The hand total counts the full gate capacitance of mfg, which runs in weak inversion and has less, so the bench ratio comes out a little higher.
 
 ## fgtrim
 
-fgtrim places the programmer and fgcell side by side and joins their shared nets (VDD, VSS, VCG, VS, VB1 and IREF, which is also the VB2 bias of mi2) with Metal4 risers between them. The floating gate `fg` and the source `vs` are labelled in the top cell, so the benches reach them as `xdut.fg` and `xdut.vs`.
+fgtrim places the programmer and fgcell side by side and joins their shared nets (VSS, VX, VCG, VS, VB1 and IREF, which is also the VB2 bias of mi2) with Metal4 risers between them. VDD reaches only the programmer. The floating gate `fg` and the source `vs` are labelled in the top cell, so the benches reach them as `xdut.fg` and `xdut.vs`.
 
 | port | run mode | program mode |
 |---|---|---|
-| VDD | vdd | vddfg |
+| VDD | vdd (3.0 to 3.6 V) | vddfg |
 | VSS | 0 V | 0 V |
-| VX | vdd | 4.8 V |
-| VD | 1.0 V | 0 V |
-| VTUN | vdd | vdd |
-| VTARG | any | the target, settled before PROG rises |
+| VX | 3.0 V, a fixed reference | 4.8 V |
+| VD | 1.0 V | 0 V after START |
+| VTUN | VX | VX |
+| VTARG | any | the target, settled before PROG rises and held until PROG falls |
 | VCG | stored voltage | ramps to VTARG |
 | IREF | 50 nA in | 50 nA in |
 | PROG | 0 | vddfg |
-| START | 0 | a pulse restarts a latched cell |
+| START | 0 | one pulse after PROG rises, which starts injection |
+
+### Run-mode reference
+
+In run mode the cell's loop holds FG at VX - Vsg(m1) - Vsg(mfg), and the stored charge fixes VCG - FG, so VCG follows VX at about Ct/Ccg volts per volt. VX is therefore a fixed reference and not the supply, and so are VTUN and the well of mfg, m1 and mi1. The VB1 bias of mi1 comes from a diode whose source and well sit at VX, and the switches that turn it off in program mode are driven from an inverter in the VX domain too. VDD then feeds only the IREF mirror of mi2 and the programmer, which is off in run mode, so a stored value moves with VDD only through leakage.
+
+We chose VX = 3.0 V, the highest the port table allows, because read_lo falls with VX: the lowest target reads back at 0.61 V at ff_cold, and the highest at 2.52 V at ss_hot, which still leaves m1 in saturation under VX. VD at 1.0 V keeps mfg saturated, about 1.5 V under VS, and far from injection.
+
+The run bench (`benches/run.sp`) solves a stored charge at which the loop holds VCG at 2.0 V, then reads VCG with VDD at 3.0 V, at 3.6 V and at 3.0 V again, 1 ms apart, and prints run.supply_mv, the change between 3.6 V and the mean of the two reads at 3.0 V. The mean removes a slow drift of VCG of about 40 uV/ms, which otherwise counted as supply rejection at tt.
+
+| figure | tt | ss_hot | ff_cold | limit |
+|---|---|---|---|---|
+| run.supply_mv | 0.0010 | 0.0285 | 0.0015 | at most 2 mV |
+| run.current_na | 21.0 | 24.1 | 18.0 | at most 40 nA |
+
+These come from the signoff run of `make test` on the extracted cells, as does the specification table below.
+
+At ss_hot we worked the figure out by hand, path by path, in `study/supply_hand.md` (run with `python study/supply_hand.py` on the bench's ss_hot folder). Only two VDD-side paths reach the cell, both reverse-biased junctions in the VDD well: the drains of m3 on VS, whose leakage rises by 8.3 pA from 3.0 V to 3.6 V and pulls FG down through gm of mfg, and the well of the START pass gate on VCG, whose 2.2 pA pushes the other way through gm of m1. With n UT = I/gm read from the operating point, the hand estimate is -41 uV, against 0.029 mV printed by the bench, a ratio of 1.42 with the same sense. The rest is a numerical drift of the charge on FG in the bench, which the note traces to the 55 mOhm series resistor inside the kit's MIM model (see the caveats); with that resistor taken out, the bench reads 0.041 mV and agrees with the hand figure. At tt and ff_cold the printed figures, about 1 uV, are below that numerical error.
+
+### Programming sequence
+
+`benches/program.sp` programs five targets, each from the same erased state, in one run. The erased charge is solved in program mode with the full programming current, so that the cell holds VCG at 1.0 V, and released at once into run mode, where an erased cell reads 0.13 V at tt (0.32 V at ss_hot and 0.03 V at ff_cold, where mi2 leaves saturation; no figure depends on that read). Then, for each target:
+
+1. Enter. VTARG is set. VDD rises to vddfg over 1 ms, then VX to 4.8 V over 1 ms, then PROG rises, all with VD at its run value, so nothing injects. Cells whose VCG at that point is above VTARG latch at the clamp.
+2. Start. START pulses for 4 us. While it is high the OTA asks for the full current and VD falls to 0 V. The end of the pulse is the release.
+3. Inject. VCG ramps at Iinj/Ccg until it reaches VTARG, where the cell latches.
+4. Leave, after a window of 40 ms from the release: VD back to its run value over 0.5 ms, VX down over 1 ms, PROG low over 1 ms, VDD down over 1 ms.
+5. Read VCG in run mode 2.9 ms after VDD is down.
+
+VCGq is VCG 20 us after the release, once the START sink has let go, plus the charge injected from then to the end of the window over Ccg. Ccg is the injected charge over the VCG step between 150 us and 450 us after the release of the 3.2 V target, whose plateau is there at every corner and under every fault. Closer to the release the loop is still settling, and a window from 40 us to 120 us read Ccg 1.3% high, which moved VCGq of the 3.2 V target by 28 mV. program_time runs from the end of the START pulse.
+
+program.fg_stress_v is the largest V(FG) - V(VD) from the start of the entry to the end of the exit. Three ways out of it were found and mended on the way:
+
+- Entry. When PROG rose, the tail bias line of the OTA charged from IREF and took I1 and I2 of the cell down with it for tens of microseconds, and then mi1 turned off before the programmer's mirror had started. The erased cell rose toward the clamp, and for the 3.2 V target FG - VD reached 3.78 V at tt. The mirrors of IREF now keep their gates biased in both modes and are switched in their drains, and mi1 turns off only after the programmer's current has started (8 us after PROG at tt, where the full current flows after 2 us).
+- Entry. With VDD and VX raised in 10 us, the run-mode loop, which has only 10 nA in VS, could not follow VX, and at ff_cold VCG ran up to VX: FG - VD 5.10 V. The bench raises both over 1 ms.
+- Exit. With PROG falling while VX was still 4.8 V, the clamp let go while the run-mode loop sat about 0.2 V above the clamp level, and VCG ran up to VX before VS could follow at 10 nA: FG - VD 4.53 V at tt. VX now comes down before PROG falls. The cell then briefly regulates at VTARG again with VD at its run value, which is where the exit shift comes from.
+
+| figure | tt | ss_hot | ff_cold | limit |
+|---|---|---|---|---|
+| program.fg_stress_v | 3.23 | 3.26 | 3.24 | at most 3.6 V |
+| program.exit_shift_mv | 0.014 | 0.013 | 0.021 | at most 1 mV |
+
+The exit shift was compared at tt with the injection model integrated by hand over the exit, outside the simulator (`python study/exit_shift.py` on the run folder of `signoff sim signoff/fgtrim.toml program --corner tt`): the locked fit, evaluated on the bench's own Is, VS and VD and summed by trapezoids, gives the same charge as the bench to 0.1% for all five targets, 1.8e-18 C to 2.2e-18 C, or 0.012 to 0.014 mV. Most of it comes at one moment: as VX falls, the latched cell drops below VTARG, the full current returns, and with VD at 1.0 V and VS near 3.3 V it injects about 15 fA, which decays with a time constant of Vinj over the VX slope, 0.2 V / 1.8 V/ms = 0.11 ms, about 1.7e-18 C. The rest is the full current at VX = 3.0 V until PROG falls, 0.38 fA for 1.3 ms.
 
 ### Specification
 
-The table below comes from the signoff run of `make` (`signoff run signoff/fgtrim.toml`) on the extracted cells, at the three corners and, for the `_mc` twins, on ten mismatch samples at tt. `make` rewrites it after each run. read_lo, fg_stress and start_shift are the project's design rows.
+The table below comes from the signoff run of `make` (`signoff run signoff/fgtrim.toml`) on the extracted cells, at the three corners and, for the `_mc` twins, on ten mismatch samples at tt. `make` rewrites it after each run. read_lo, fg_stress, start_shift, exit_shift and supply_hold are the project's design rows, stretch rows of the configuration that `calm.checks.design` holds to their limits against the open-item list.
 
 <!-- table written by calm/datasheet.py from a signoff run; do not edit -->
 | row | limit | tt | ss_hot | ff_cold | worst of the samples | worst | margin |
 |---|---|---|---|---|---|---|---|
-| cg_coupling | at least 0.9 | 0.9429 | 0.9478 | 0.9368 |  | 0.9368 | 0.0368 |
-| drain_coupling | at most 0.005 | 0.001706 | 0.001552 | 0.001888 |  | 0.001888 | 0.00311 |
-| converge_error | at most 25 mV | 5.638 | 0.3573 | 6.938 | 7.009 | 7.009 | 18 mV |
-| program_time | at most 10 ms | 2.908 | 1.503 | 3.594 | 3.044 | 3.594 | 6.41 ms |
-| cal_residual | at most 2 mV | 0.25 | 0.2 | 0.39 | 0.3625 | 0.39 | 1.61 mV |
-| run_current | at most 40 nA | 21.08 | 24.28 | 18.72 | 24.63 | 24.63 | 15.4 nA |
-| resolution (stretch) | at least 13 | 12.64 | 12.97 | 12 | 12.11 | 12 | -0.998 |
-| read_lo (stretch) | at least 0.3 V | 1.231 | 1.021 | 1.519 |  | 1.021 | 0.721 V |
-| fg_stress (stretch) | at most 3.6 V | 3.017 | 3.102 | 2.95 |  | 3.102 | 0.498 V |
-| start_shift (stretch) | at most 5 mV |  |  | 1.722 |  | 1.722 | 3.28 mV |
+| cg_coupling | at least 0.9 | 0.9436 | 0.9484 | 0.9375 |  | 0.9375 | 0.0375 |
+| drain_coupling | at most 0.005 | 0.001708 | 0.001554 | 0.00189 |  | 0.00189 | 0.00311 |
+| converge_error | at most 25 mV | 4.056 | 0.7007 | 4.915 | 7.694 | 7.694 | 17.3 mV |
+| program_time | at most 10 ms | 1.791 | 1.132 | 1.873 | 2.025 | 2.025 | 7.98 ms |
+| cal_residual | at most 2 mV | 0.1388 | 0.1113 | 0.06525 | 0.1973 | 0.1973 | 1.8 mV |
+| run_current | at most 40 nA | 20.97 | 24.05 | 17.97 | 23.27 | 24.05 | 15.9 nA |
+| resolution (stretch) | at least 13 | 13.49 | 13.81 | 14.58 | 12.99 | 12.99 | -0.0142 |
+| read_lo (stretch) | at least 0.3 V | 0.7236 | 0.921 | 0.6142 |  | 0.6142 | 0.314 V |
+| fg_stress (stretch) | at most 3.6 V | 3.23 | 3.26 | 3.242 |  | 3.26 | 0.34 V |
+| start_shift (stretch) | at most 5 mV |  |  | 3.297 |  | 3.297 | 1.7 mV |
+| exit_shift (stretch) | at most 1 mV | 0.01424 | 0.01311 | 0.0207 |  | 0.0207 | 0.979 mV |
+| supply_hold (stretch) | at most 2 mV | 0.001 | 0.0285 | 0.0015 |  | 0.0285 | 1.97 mV |
 <!-- end of table -->
-
-The programming bench (`benches/program.sp`) solves the erased charge once, then programs the five targets from it in one run, each in a 40 ms window followed by the exit order below and a run-mode read-back. `calm.checks.programming` turns its per-target lines into the figures. The design rows are stretch rows of the configuration, so signoff prints them at every corner; `calm.checks.design` holds them to their limits against the open-item list.
 
 ### Monte Carlo
 
-The ten mismatch samples of CI are a gate. The spread below comes from 100 samples at tt on the extracted cells, run outside CI with `signoff sim signoff/fgtrim-study.toml program --corner tt --samples 100` and the same for `run`, and summed up by `python study/montecarlo.py` over the run folders. Every sample meets every locked row.
-
-| figure | limit | mean | sigma | least | greatest |
-|---|---|---|---|---|---|
-| converge_mv | at most 25 mV | 5.85 | 1.92 | 0.68 | 10.3 |
-| time_ms | at most 10 ms | 2.91 | 0.157 | 2.56 | 3.34 |
-| residual_mv | at most 2.0 mV | 0.275 | 0.051 | 0.135 | 0.388 |
-| resolution_bits (stretch) | at least 13.0 | 12.53 | 0.27 | 12.01 | 13.53 |
-| current_na | at most 40 nA | 21.5 | 2.28 | 16.6 | 28.5 |
-| read_lo_v | at least 0.3 V | 1.230 | 0.029 | 1.165 | 1.294 |
-| fg_stress_v | at most 3.6 V | 3.016 | 0.021 | 2.967 | 3.065 |
-
-The stretch row for resolution asks for a calibrated residual of 0.2 mV; the read-backs carry 0.1 to 0.4 mV of bow, so 97 of the 100 samples fall short of 13 bits. It gates nothing.
+The ten mismatch samples of CI are a gate; their worst figures are in the table above.
 
 ### Crossings
 
-The crossings are corners that the ranges allow but the specification does not name. They are run outside CI from `signoff/fgtrim-study.toml`, each bench once, with `signoff sim signoff/fgtrim-study.toml BENCH --corner CORNER --samples 0`. Every locked row is met at every crossing.
+The crossings are corners that the ranges allow but the specification does not name. They are run outside CI from `signoff/fgtrim-study.toml`, each bench once, with `signoff sim signoff/fgtrim-study.toml BENCH --samples 0`, which also runs the three corners of the specification. Every locked row and every design row held at a corner is met at every crossing.
 
-| crossing | process, vdd, temp, passives, vddfg | cg_coupling | converge | program time | residual | run current | read_lo | fg_stress | START shift |
-|---|---|---|---|---|---|---|---|---|---|
-| ss_cold | ss, 3.0 V, -40 C, typical, 4.9 V | 0.943 | 7.2 mV | 4.65 ms | 0.11 mV | 19.0 nA | 0.71 V | 2.92 V | 1.50 mV |
-| ff_hot_low | ff, 3.0 V, 125 C, typical, 4.9 V | 0.942 | 7.5 mV | 0.82 ms | 0.15 mV | 25.0 nA | 0.98 V | 3.30 V | 5.69 mV |
-| ff_cap_wcs | ff, 3.6 V, -40 C, cap wcs, 5.1 V | 0.948 | 7.3 mV | 4.38 ms | 0.40 mV | 18.7 nA | 1.51 V | 2.96 V | 1.42 mV |
-| ss_cap_bcs | ss, 3.0 V, 125 C, cap bcs, 4.9 V | 0.937 | 1.7 mV | 1.24 ms | 0.29 mV | 24.3 nA | 1.03 V | 3.09 V | 4.29 mV |
+| crossing | process, vdd, temp, passives, vddfg | cg_coupling | converge | program time | residual | run current | read_lo | fg_stress | exit shift | supply | START shift |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold | ss, 3.0 V, -40 C, typical, 4.9 V | 0.944 | 6.1 mV | 3.65 ms | 0.14 mV | 18.6 nA | 0.64 V | 3.03 V | 0.010 mV | 0.0005 mV | 1.96 mV |
+| ff_hot_low | ff, 3.0 V, 125 C, typical, 4.9 V | 0.943 | 5.4 mV | 0.63 ms | 0.22 mV | 24.0 nA | 0.89 V | 3.47 V | 0.027 mV | 0.078 mV | 7.57 mV |
+| ff_cap_wcs | ff, 3.6 V, -40 C, cap wcs, 5.1 V | 0.948 | 5.4 mV | 2.28 ms | 0.06 mV | 18.0 nA | 0.61 V | 3.25 V | 0.018 mV | 0.0015 mV | 2.72 mV |
+| ss_cap_bcs | ss, 3.0 V, 125 C, cap bcs, 4.9 V | 0.938 | 1.6 mV | 0.93 ms | 0.19 mV | 24.1 nA | 0.93 V | 3.24 V | 0.015 mV | 0.027 mV | 5.76 mV |
 
-The slow cold crossing is the slowest, as the design review expected, and still programs the 3.2 V target in under half the 10 ms limit. The START shift passes its 5 mV bound at ff_cold, where the plan sets it, but reads 5.7 mV at ff, 125 C and 3.0 V, where injection is fastest. No row applies there, and we note it as a caveat.
+The slow cold crossing is the slowest, as the design review expected, and programs the 3.2 V target in about a third of the 10 ms limit. The START shift meets its 5 mV bound at ff_cold, where the plan sets it, and at tt and ss_hot (3.12 mV and 4.76 mV), but reads 7.57 mV at ff, 125 C and 3.0 V and 5.76 mV at the slow corner with bcs capacitors, where injection is fastest. No row applies there, and we note it as a caveat. The stretch row for resolution reads 12.86 bits at ff_hot_low.
 
 ### Plots
 
@@ -97,7 +127,7 @@ The slow cold crossing is the slowest, as the design review expected, and still 
 
 ![Target to read-back](img/transfer_tt.png)
 
-Both plots come from `signoff sim signoff/fgtrim.toml program --corner tt --samples 0` followed by `python study/plots.py build/signoff/fgtrim.sim.program/spec/program/tt doc/img`. The first shows VCG rising linearly at Iinj/Ccg from the erased 1.0 V until each target, where the cell latches and the clamp holds VCG about a threshold above it. The second shows the run-mode read-back of each target and its residual after a straight line through the outer two.
+Both plots come from `signoff sim signoff/fgtrim.toml program --corner tt --samples 0` followed by `python study/plots.py build/signoff/fgtrim.sim.program/spec/program/tt doc/img`. The first shows VCG from just before START, rising linearly at Iinj/Ccg from the erased 1.0 V until each target, where the cell latches and the clamp holds VCG about a threshold above it. The second shows the run-mode read-back of each target and its residual after a straight line through the outer two.
 
 ## Injection model
 
@@ -107,13 +137,21 @@ Iinj = inj_iref (Is/inj_isref)^inj_alpha exp((Vsd - inj_vref)/inj_vinj)
 
 from FG into the drain line, the subthreshold form of "Continuous-Time Programming of Floating-Gate Transistors", Equation (1). The constants are locked in the specification and are the same at every corner: 50 pA at 1 uA and 4.2 V, alpha 0.9 and 0.2 V. The magnitude of Is is smoothed with a 1 pA floor, which keeps ngspice's step finite when the current snaps off at the latch, and Is and Vsd are bounded far outside any real bias so that an operating-point search cannot overflow.
 
+## Operating rules
+
+- In run mode VX, VTUN and the well of m1 and mfg are held at one fixed voltage of at most 3.0 V, not at the supply.
+- VTARG is settled before PROG rises and held until PROG falls. Injection starts as soon as VD falls with VCG below VTARG, whether or not START is pulsed.
+- A cell enters program mode from run mode with VD at its run value: VDD up, then VX up, each over about a millisecond, then PROG. START is then pulsed once, and VD falls to 0 V while it is high. START never drives more than the full programming current into mfg.
+- Program mode is left in this order: VD to its run value, VX down, PROG low, then VDD down, each over about a millisecond. VX above VDD forward-biases the programmer's drains on VS, I1 at full Vsd keeps injecting (10 nA injects 0.79 pA, 5.3 mV per millisecond on 150 fF), and PROG falling while VX is high lets VCG run up to VX.
+
 ## Caveats
 
 - Program mode runs the hv devices at up to vddfg (5.1 V) across some terminals, and Vsd of mfg near 4.2 V. The kit's models are fitted up to 3.3 V, so every program-mode figure relies on them beyond that range.
 - Erase by tunnelling is not simulated. The benches set the erased charge directly, solved so that the cell holds VCG at 1.0 V with the full programming current.
 - The injection constants are a fit for program-mode bias. They extrapolate poorly to run mode, so we give no retention figure.
-- On the schematics (before extraction) one of the ten mismatch samples reads a calibrated residual of 2.16 mV, above the 2.0 mV limit; the same sample reads well under 1 mV after extraction. The miss stands in the open-item list.
-- In run mode VX and VTUN follow vdd as the port table has them, so the read-out follows the supply at about 1 V/V (see the operating rules). Holding VX at a fixed voltage is a change to the block that is not made yet.
+- The exit order puts VX down before PROG, where the plan had PROG first, for the reason given under "Programming sequence".
+- With the wells at VX, VS sits higher in program mode and injection is about twice as fast as before, so a START pulse stores more charge: 3.30 mV at ff_cold against the 5 mV bound, where it was 1.72 mV, and 7.57 mV at the ff 125 C crossing, where no bound is set.
+- The kit's MIM model puts 55 mOhm in series with the capacitor. In a long transient this lets the charge on FG drift by a few femtoamps, which moves a stored VCG by tens of microvolts a millisecond in the run bench (`study/supply_hand.md`). It is common to all five targets of a programming run, within 0.3 mV, so the calibration removes it.
 
 ## Design changes and the attempts behind them
 
@@ -125,12 +163,22 @@ Each change below was made because a run missed a row or left too little margin.
 | `signoff run signoff/fgtrim.toml`, clamp pMOS in the VDD well | cal_residual 5.41 mV at ss_hot: with its body at VDD, the clamp conducted near VCG = VTARG for the 3.2 V target only, which moved that end point by 7 mV | the clamp in a well of its own at VCG, gated by VTARG, and cut off in run mode |
 | `signoff sim signoff/fgtrim.toml start` at the three corners | a START pulse stored 0.72 fC at ff_cold and 1.77 fC at tt, above Ccg x 5 mV: the latched VCG came down at the 10 nA of mi2 while VS, and so Vsd, stayed high | a sink of about 0.2 uA on VCG while START is high |
 | `signoff run signoff/fgtrim.toml`, OTA pair 2 x 2/1 um | converge_error_mc 20.7 mV on one of ten samples, 4.3 mV from the limit | the pair at 4 x 4/2 um a side and the loads at 8/4 um, after which the worst sample read 7.7 mV |
+| `signoff sim signoff/fgtrim.toml run`, cell well, mi1 and the VB1 diode at VX, VB1 switch gated from VDD | run.supply_mv 0.575 mV at tt and 0.875 mV at ss_hot: the switch above the VB1 sink ran as a follower, so the sink's drain, and with it I1, moved with VDD | the VB1 switches driven by an inverter in the VX domain (0.0015 mV at tt, 0.029 mV at ss_hot) |
+| `signoff sim signoff/fgtrim.toml run`, ff_cold | the operating points fell back on ngspice's transient solution, which left picoamps of false gate current on FG, and the stored VCG drifted 45 mV/ms; the OTA outputs had no DC path in run mode | both OTA outputs pulled to VDD in run mode |
+| `signoff sim signoff/fgtrim.toml program --corner tt`, entry from run mode | FG - VD 3.78 V for the 3.2 V target at PROG: I1 and I2 collapsed while the tail bias line charged from IREF, and mi1 turned off before the mirror started | the mirrors of IREF switched in their drains with their gates always biased, and mi1 turned off once the programmer's current has started |
+| `signoff sim signoff/fgtrim.toml program --corner tt`, exit with PROG before VX | FG - VD 4.53 V for the 1.6 V target | the exit order VD, VX, PROG, VDD |
 
 ## The proof on the schematics
 
-`calm.checks.schematic` runs the coupling, programming and run benches on the schematics. Every corner and every sample meets every row but one: sample 10 of the programming bench reads a calibrated residual of 2.16 mV against the 2.0 mV limit, because one of its five end points sits 2.2 mV off the line of the others. The same sample reads 0.31 mV on the extracted netlist.
+`calm.checks.schematic` runs the coupling, programming and run benches on the schematics, at the three corners and on the ten samples, and holds each figure to its locked limit. In the run of `make test` every corner and every sample meets every row. The worst figures on the schematics are 12.6 mV of converge error, 1.91 ms of programming time, 0.26 mV of calibrated residual and 26.2 nA of run current, all on the samples.
 
-We read this as numerical. The schematic has no wiring capacitance, so its latch is faster than the extracted one, and on the schematic a read-back moves by millivolts when only the step or the integrator changes, where the extracted ones move by less than 0.1 mV (the numerics test). Three attempts, each `signoff sim signoff/fgtrim.toml program --corner tt --schematic --at ...`, moved the miss from one sample to another rather than removing it:
+Two runs of this proof during the change missed. With the gates of the programmer's mirrors tied straight to IREF, the latch kicked IREF itself: sample 1 stopped at the latch of the 2.8 V target with "timestep too small" at node iref, and samples 5 and 9 latched one target 3 to 4 mV early (calibrated residuals of 3.29 mV and 2.91 mV). The always-on device mbias between IREF and the gate line of the mirrors, which the gate line had before through its switch, took all three away.
+
+### Earlier attempts
+
+Before the wells moved to VX, the proof missed on one sample, 10, with 2.16 mV of residual, and earlier still four samples stalled at a latch. The attempts on both are kept below as they were recorded then.
+
+We read the residual miss as numerical. The schematic has no wiring capacitance, so its latch is faster than the extracted one, and on the schematic a read-back moves by millivolts when only the step or the integrator changes, where the extracted ones move by less than 0.1 mV (the numerics test). Three attempts, each `signoff sim signoff/fgtrim.toml program --corner tt --schematic --at ...`, moved the miss from one sample to another rather than removing it:
 
 | attempt | worst calibrated residual on the schematic |
 |---|---|
@@ -138,7 +186,7 @@ We read this as numerical. The schematic has no wiring capacitance, so its latch
 | trapezoidal integrator | 2.16 mV on sample 10 |
 | largest step quartered to 2.5 us | 2.03 mV on sample 3 |
 
-The row `schematic:fgtrim:cal_residual_mc*` stays open with 2.16 mV, its figure in the gate.
+At the time the row `schematic:fgtrim:cal_residual_mc*` stayed open with 2.16 mV.
 
 Before the injection model bounded Is and Vsd, four samples (3, 4, 6 and 9) stopped at a latch with ngspice's "timestep too small" and printed no figure. These attempts each ran the failing runs again:
 
@@ -152,11 +200,4 @@ Before the injection model bounded Is and Vsd, four samples (3, 4, 6 and 9) stop
 | ngspice options: maxord=2; reltol=1e-4; abstol=1e-13 with chgtol=1e-16 | schematic, samples 3, 4 and 6 | each option left at least one target unfinished |
 | Is and Vsd bounded inside the injection model (kept), after two of the 100 extracted samples overflowed a square in an operating point | schematic, three corners and ten samples, in `make` | every run finished |
 
-## Operating rules
 
-These rules come from the second review of the plan (see `doc/design_review.rst`). The benches keep the second and the fourth. The first and the third are not met yet: in run mode VX and VTUN still follow vdd, as the port table above has them, and the programming bench starts from the erased state solved in program mode, without START, as the specification defines it.
-
-- In run mode VX, VTUN and the well of m1 and mfg are held at one fixed voltage of at most 3.0 V, not at the supply. VCG follows VX at about Ct/Ccg volts per volt (1.02 V/V measured on fgcell at tt), so a read-out tied to the supply would move with it.
-- VTARG is settled before PROG rises and held until PROG falls. Injection starts as soon as the cell is released below VTARG, whether or not START is pulsed.
-- A cell enters program mode from run mode, where I1 is only the run-mode trickle and VCG sits near 2 V for an erased cell, so every programming pulses START. START never drives more than the full programming current into mfg.
-- Program mode is left in this order: VD to its run value, PROG low, VX down, then VDD down. VX above VDD forward-biases the source junction of m1, and I1 at full Vsd keeps injecting (10 nA injects 0.79 pA, 5.3 mV per millisecond on 150 fF).

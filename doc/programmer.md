@@ -1,19 +1,19 @@
 # programmer
 
-The programmer drives the floating-gate cell while it is injected, after "Continuous-Time Programming of Floating-Gate Transistors", section 5. A five-transistor OTA compares VCG with VTARG. Its output `oa` drives a steering pair that takes the full programming current out of the diode m2 while VTARG is above VCG and into VDD otherwise, and m3 mirrors m2 into the cell's VS with k = 3. The mirror is therefore rectifying, and the current into VS can never exceed the steered current times k, whatever the OTA does. All devices are sg13_hv.
+The programmer drives the floating-gate cell while it is injected, after "Continuous-Time Programming of Floating-Gate Transistors", section 5. Its ports are those of fgtrim less VD and VTUN, plus VS and VB1 to the cell. A five-transistor OTA compares VCG with VTARG. Its output `oa` drives a steering pair that takes the full programming current out of the diode m2 while VTARG is above VCG and into VDD otherwise, and m3 mirrors m2 into the cell's VS with k = 3. The mirror is therefore rectifying, and the current into VS can never exceed the steered current times k, whatever the OTA does. All devices are sg13_hv.
 
 We put the steering pair between the OTA and the mirror because a plain OTA output loading m2 gives a transfer as wide as the OTA's input range (tens of millivolts). The cell latches as soon as its current starts to fall, because a narrow, long mfg raises FG steeply as I1 drops, so that width showed up as 130 mV of convergence error in the first study run. With the pair, the current into VS goes from full to zero within a few millivolts of VTARG.
 
 | part | devices | what it does |
 |---|---|---|
-| reference | mref, mdecap | IREF (50 nA) into a diode; it is also the VB2 bias of the cell's mi2. mdecap holds the bias line while the cell latches |
-| program bias | mtailon, mtailoff, mtail, msink | on only in program mode: the OTA tail and the steered current, each about 1 uA |
-| OTA | mina, minb (common-centroid pair, 4 fingers of 4/2 um a side), mloada, mloadb | VCG on mina, VTARG on minb, output `oa` |
+| reference | mref, mbias, mdecap | IREF (50 nA) into a diode; it is also the VB2 bias of the cell's mi2. mbias, always on, joins it to the gate line of the mirrors, and mdecap holds that line while the cell latches |
+| program bias | mtail, mtailon, msink, msinkon | the OTA tail and the steered current, each about 1 uA; the mirrors keep their gates biased in both modes and are switched on in their drains by PROG |
+| OTA | mina, minb (common-centroid pair, 4 fingers of 4/2 um a side), mloada, mloadb, mloadoff, moutoff | VCG on mina, VTARG on minb, output `oa`; both outputs are pulled to VDD in run mode |
 | steering and mirror | msteer, mdump, m2, m3 (interdigitated, 2:6 fingers), moff | the rectifying mirror; moff holds m2 off in run mode |
 | START | mpassn, mpassp, mstart, mstartp, mstartn, mboost, mbooston | START cuts the OTA's VCG input from VCG and pulls it low, so the OTA asks for the full current and no more; while START is high a sink of about 0.2 uA brings a latched VCG down quickly |
 | clamp | mclamp, mclampon | after the latch, VCG is held a pMOS threshold above VTARG, so FG stays low; mclamp sits in a well of its own at VCG, so the level does not depend on the target |
-| run bias | mb1on, mb1sink, mb1diode, mb1off | VB1 for the cell's mi1 in run mode (about 10 nA), pulled to VDD in program mode |
-| mode | mprogp, mprogn | PROGB |
+| run bias | mb1on, mb1sink, mb1diode, mb1off | VB1 for the cell's mi1 in run mode (about 10 nA), pulled to VX in program mode; the diode and its pull-up have their sources and well at VX |
+| mode | mprogxp, mprogxn, mprogxsink, mprogxcap | PROGBX, an inverter in the VX domain that drives the run-bias switches; in program mode a 10 nA sink discharges mprogxcap, so mi1 stays on for about 8 us after PROG rises (tt), after the programmer's current has started |
 
 ## Transfer
 
