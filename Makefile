@@ -2,7 +2,8 @@
 
 PYTHON := .venv/bin/python
 CONFIG := signoff/fgtrim.toml
-BLOCKS := fgcell programmer fgtrim
+BLOCKS := fgcell programmer fgtrim sram6t
+LAYOUTS := fgcell programmer fgtrim sram6t sram6t_tile2x2
 
 .PHONY: all test views checks antenna signoff schematic numerics datasheet pytest clean
 
@@ -21,7 +22,7 @@ views: .venv/installed
 # The project's own layout checks: declared floating nets and guard rings
 checks: views
 	$(PYTHON) -m calm.checks.floating rules/floating.toml
-	$(PYTHON) -m calm.checks.guard $(BLOCKS:%=build/gds/%.gds)
+	$(PYTHON) -m calm.checks.guard $(LAYOUTS:%=build/gds/%.gds)
 
 # The kit's antenna deck on every block that holds the floating gate, which can take no diode
 antenna: views
@@ -35,15 +36,18 @@ antenna: views
 pytest: views
 	$(PYTHON) -m pytest -q
 
-# signoff exits 0 on PASS and OPEN, so the verdict line is checked as well.
+# signoff exits 0 on PASS and OPEN, so the verdict line of each block family is checked as well.
 signoff: views
 	signoff run $(CONFIG) -v | tee build/signoff.txt
 	tail -n 1 build/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
 	$(PYTHON) -m calm.checks.design $(CONFIG) build/signoff/fgtrim signoff/pending
+	signoff run signoff/sram.toml -v | tee build/signoff-sram.txt
+	tail -n 1 build/signoff-sram.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
 # Every locked row on the schematics, before extraction
 schematic: signoff
 	$(PYTHON) -m calm.checks.schematic $(CONFIG) signoff/fgtrim.limits.toml signoff/pending
+	$(PYTHON) -m calm.checks.schematic signoff/sram.toml signoff/sram.limits.toml signoff/pending
 
 # Halving the largest step and changing the integrator at tt must leave the programming figures
 numerics: schematic
@@ -51,6 +55,7 @@ numerics: schematic
 
 datasheet: signoff
 	$(PYTHON) -m calm.datasheet $(CONFIG) build/signoff/fgtrim/spec/values.csv doc/fgtrim.md
+	$(PYTHON) -m calm.datasheet signoff/sram.toml build/signoff/sram/spec/values.csv doc/sram.md
 
 clean:
 	rm -rf build

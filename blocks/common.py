@@ -14,6 +14,8 @@ BUILD = Path("build")
 SCHEMATIC = {
     "pmosHV": (kit.HV_PMOS, ihp_hdl21.IhpMosHvParams, ("d", "g", "s", "b")),
     "nmosHV": (kit.HV_NMOS, ihp_hdl21.IhpMosHvParams, ("d", "g", "s", "b")),
+    "pmos": (kit.LV_PMOS, ihp_hdl21.IhpMosParams, ("d", "g", "s", "b")),
+    "nmos": (kit.LV_NMOS, ihp_hdl21.IhpMosParams, ("d", "g", "s", "b")),
     "cmim": (kit.CAP_CMIM, ihp_hdl21.IhpCapParams, ("p", "n")),
 }
 

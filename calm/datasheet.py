@@ -1,4 +1,4 @@
-"""The specification table of doc/fgtrim.md, from the values of a signoff run.
+"""The specification table of a block's datasheet, from the values of a signoff run.
 
 Usage: python -m calm.datasheet CONFIG VALUES.csv DOC.md"""
 
@@ -26,8 +26,9 @@ def table(config: dict, text: str) -> str:
     for row in rows:
         found.setdefault(row["row"], {})[row["where"]] = (float(row["value"]), row.get("unit", ""))
     specs = {row["name"]: row for row in config.get("include_spec", []) + config.get("spec", [])}
-    lines = ["| row | limit | " + " | ".join(CORNERS) + " | worst of the samples | worst | margin |",
-             "|---|---|" + "---|" * len(CORNERS) + "---|---|---|"]
+    corners = tuple(config.get("include_corner", [])) or CORNERS
+    lines = ["| row | limit | " + " | ".join(corners) + " | worst of the samples | worst | margin |",
+             "|---|---|" + "---|" * len(corners) + "---|---|---|"]
     for name, row in specs.items():
         if name.endswith("_mc") or name not in found:
             continue
@@ -35,7 +36,7 @@ def table(config: dict, text: str) -> str:
         unit = next(iter(values.values()))[1]
         side = "min" if "min" in row else "max"
         limit = f"{'at least' if side == 'min' else 'at most'} {row[side]:g} {unit}".strip()
-        cells = [f"{values[corner][0]:.4g}" if corner in values else "" for corner in CORNERS]
+        cells = [f"{values[corner][0]:.4g}" if corner in values else "" for corner in corners]
         samples = [value for value, _ in found.get(name + "_mc", {}).values()]
         worst = (min if side == "min" else max)(samples) if samples else None
         pick = min if side == "min" else max
@@ -51,6 +52,7 @@ def config_with_limits(path: Path) -> dict:
     config = tomllib.loads(path.read_text())
     included = tomllib.loads((Path(path).parent.parent / config["include"]).read_text()) if "include" in config else {}
     config["include_spec"] = included.get("spec", [])
+    config["include_corner"] = [corner["name"] for corner in included.get("corner", [])]
     return config
 
 

@@ -1,7 +1,6 @@
-"""Plots of doc/fgtrim.md from a programming run at tt:
+"""Plots of doc/fgtrim.md from a programming run at tt, such as that of the signoff run:
 
-    signoff sim signoff/fgtrim.toml program --corner tt --samples 0
-    python study/plots.py build/signoff/fgtrim.sim.program/spec/program/tt doc/img
+    python study/plots.py build/signoff/fgtrim/spec/program/tt doc/img
 """
 
 import sys

@@ -1,3 +1,5 @@
+import re
+
 import klayout.db as kdb
 import pytest
 
@@ -16,3 +18,13 @@ def cell():
 def region(cell, name, purpose="drawing"):
     index = route.layer_index(cell.layout(), name, purpose)
     return kdb.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def instances(text):
+    """{instance: (nets, model, parameters)} from a netlist that Hdl21 wrote."""
+    found = {}
+    for block in re.findall(r"^x(\w+)\n\+ ([^\n]*)\n\+ (\w+)\n(?:\+ ([^\n]*))?", text, re.M):
+        name, nets, model, params = block
+        values = dict(re.findall(r"(\w+)='([^']*)'", params))
+        found[name] = (nets.split(), model, values)
+    return found

@@ -40,3 +40,11 @@ def test_doc_without_its_markers_fails(tmp_path):
     config = tmp_path / "config.toml"
     config.write_text('[[spec]]\nname = "gain"\nmin = 50\n')
     assert datasheet.main([str(config), str(values), str(doc)]) == 1
+
+
+def test_corners_come_from_the_limits_file():
+    config = CONFIG | {"include_corner": ["tt", "fs_hot"]}
+    text = VALUES + "gain,fs_hot,51,dB,layout\n"
+    lines = datasheet.table(config, text).splitlines()
+    assert lines[0] == "| row | limit | tt | fs_hot | worst of the samples | worst | margin |"
+    assert lines[2] == "| gain | at least 50 dB | 60 | 51 | 52 | 51 | 1 dB |"

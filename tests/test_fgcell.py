@@ -6,6 +6,7 @@ import pytest
 
 from blocks import common, fgcell
 from calm import route
+from conftest import instances
 
 
 @pytest.fixture(scope="module")
@@ -20,14 +21,6 @@ def netlist(tmp_path_factory, request):
 def drawn():
     return fgcell.layout()
 
-
-def instances(text):
-    found = {}
-    for block in re.findall(r"^x(\w+)\n\+ ([^\n]*)\n\+ (\w+)\n\+ ([^\n]*)", text, re.M):
-        name, nets, model, params = block
-        values = dict(re.findall(r"(\w+)='([^']*)'", params))
-        found[name] = (nets.split(), model, values)
-    return found
 
 
 def test_netlist_follows_the_device_table(netlist):

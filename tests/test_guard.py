@@ -108,7 +108,34 @@ def test_cell_without_devices_fails(tmp_path, capsys):
     top = layout.create_cell("empty")
     route.box(top, "Activ", 0, 0, 1000, 1000)
     assert guard.main([write(layout, tmp_path / "empty.gds")]) != 0
-    assert "no hv devices" in capsys.readouterr().out
+    assert "no devices found" in capsys.readouterr().out
+
+
+def test_lv_cell_is_named_as_not_applied(tmp_path, capsys):
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("bitcell")
+    route.box(top, "Activ", 0, 0, 1000, 300)
+    route.box(top, "GatPoly", 400, -200, 530, 500)
+    path = write(layout, tmp_path / "bitcell.gds")
+    with pytest.raises(guard.NotApplied, match="1 sg13_lv gates"):
+        guard.check_file(path)
+    assert guard.main([path]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0].startswith(f"{path}: not applied: 1 sg13_lv gates") and lines[-1] == "guard: PASS"
+
+
+def test_lv_cell_does_not_hide_a_broken_hv_cell(drawn, copy, tmp_path, capsys):
+    layout, top = copy
+    for shape in ring_shapes(top, "mi2")[0]:
+        top.shapes(shape.layer).erase(shape)
+    lv = kdb.Layout()
+    lv.dbu = 0.001
+    cell = lv.create_cell("bitcell")
+    route.box(cell, "Activ", 0, 0, 1000, 300)
+    route.box(cell, "GatPoly", 400, -200, 530, 500)
+    assert guard.main([write(lv, tmp_path / "bitcell.gds"), write(layout, tmp_path / "broken.gds")]) == 1
+    assert capsys.readouterr().out.splitlines()[-1] == "guard: FAIL (1 findings)"
 
 
 @pytest.mark.parametrize("broken_first", [False, True])

@@ -79,3 +79,27 @@ def test_missing_or_garbled_figures_fail(kind, runs_folder):
 def test_limits_without_a_bound_fail():
     with pytest.raises(schematic.SchematicError):
         schematic.rows({"spec": [{"name": "gain", "figure": "ac.gain_db"}]})
+
+
+def test_corners_samples_and_key_follow_the_block(tmp_path):
+    corners = ("tt", "ss_hot", "ff_cold", "fs_hot", "sf_cold")
+    table = schematic.rows({"spec": [
+        {"name": "read_margin", "figure": "margins.read_snm_mv", "min": 150},
+        {"name": "read_margin_mc", "figure": "margins.read_snm_mv", "min": 150, "samples": 30},
+    ]})
+    folder = tmp_path / "margins"
+    logs = {corner: "read_snm_mv = 200\n" for corner in corners} | {f"tt_sample_{n}": "read_snm_mv = 190\n" for n in range(1, 31)}
+    for name, text in logs.items():
+        (folder / name).mkdir(parents=True)
+        (folder / name / "run.log").write_text(text)
+    measured = {"margins": schematic.runs(folder, corners)}
+    assert schematic.judge(table, measured, set(), "schematic:sram:", len(corners))[1] == "PASS"
+    # a corner that printed nothing, and one sample fewer than the row asks for
+    (folder / "sf_cold" / "run.log").write_text("")
+    (folder / "tt_sample_30" / "run.log").write_text("")
+    broken = {"margins": schematic.runs(folder, corners)}
+    lines, result = schematic.judge(table, broken, set(), "schematic:sram:", len(corners))
+    assert result == "FAIL" and "no read_snm_mv at sf_cold" in lines[0] and "no read_snm_mv at tt sample 30" in lines[1]
+    # the miss is open only under the block's own key
+    assert schematic.judge(table, broken, {"schematic:fgtrim:*"}, "schematic:sram:", len(corners))[1] == "FAIL"
+    assert schematic.judge(table, broken, {"schematic:sram:*"}, "schematic:sram:", len(corners))[1] == "OPEN"

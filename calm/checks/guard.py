@@ -1,5 +1,9 @@
 """Guard-ring check: every hv nMOS in a closed p-tap ring, every n-well with pMOS in a closed n-tap ring.
 
+The rule holds for the hv devices of the analog blocks. sg13_lv devices, such as the SRAM bitcell's,
+are tapped as an array under the kit's latch-up rules instead, so they are named as not judged here.
+The kit's DRC deck holds LU.a (n-well ties); it has no LU.b, and the bitcell carries a p-tap of its own.
+
 Usage: python -m calm.checks.guard GDS [GDS ...]"""
 
 import argparse
@@ -15,6 +19,10 @@ class CheckError(RuntimeError):
     pass
 
 
+class NotApplied(RuntimeError):
+    """The cell holds only sg13_lv devices, to which the rule does not apply."""
+
+
 def check(layout: kdb.Layout, top: kdb.Cell) -> list:
     """Findings for the flattened top cell, one line each; raises CheckError if it cannot judge."""
     activ, poly, nwell, psd, thick = (_region(layout, top, name) for name in ("Activ", "GatPoly", "NWell", "pSD", "ThickGateOx"))
@@ -26,7 +34,11 @@ def check(layout: kdb.Layout, top: kdb.Cell) -> list:
     p_devices = activ.interacting(p_gates)
     n_devices = activ.interacting(n_gates)
     if p_devices.is_empty() and n_devices.is_empty():
-        raise CheckError("no hv devices found (no GatPoly over Activ under ThickGateOx)")
+        thin = (activ & poly).not_interacting(thick)
+        if thin.is_empty():
+            raise CheckError("no devices found (no GatPoly over Activ)")
+        raise NotApplied(f"{thin.count()} sg13_lv gates and no hv device; an array of them is tapped under the kit's "
+                         "latch-up rules (LU.a in its DRC deck, LU.b by a p-tap in every cell)")
     ptap = (activ & psd) - nwell
     ntap = (activ & nwell) - psd
     names = _names(top)
@@ -106,6 +118,9 @@ def main(argv: list | None = None) -> int:
     for path in args.gds:
         try:
             lines = check_file(path)
+        except NotApplied as reason:
+            print(f"{path}: not applied: {reason}")
+            continue
         except Exception as error:
             lines = [f"cannot check: {error}"]
         for line in lines:

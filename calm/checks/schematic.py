@@ -1,4 +1,4 @@
-"""The proof before extraction: every locked row of fgtrim on the schematics, at each corner and on
+"""The proof before extraction: every locked row of a block on the schematics, at each corner and on
 each mismatch sample, held to its limit.
 
 Usage: python -m calm.checks.schematic CONFIG LIMITS PENDING"""
@@ -13,6 +13,7 @@ from pathlib import Path
 from calm.checks import design
 
 KEY = "schematic:fgtrim:"
+CORNERS = ("tt", "ss_hot", "ff_cold")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -21,7 +22,7 @@ class SchematicError(RuntimeError):
 
 
 def rows(limits: dict) -> list:
-    """The binding rows: (name, bench, figure, side, bound, samples)."""
+    """The binding rows: (name, bench, figure, side, bound, samples), samples 0 for a corner row."""
     found = []
     for row in limits.get("spec", []):
         if row.get("stretch"):
@@ -30,18 +31,19 @@ def rows(limits: dict) -> list:
         sides = [side for side in ("min", "max") if side in row]
         if len(sides) != 1:
             raise SchematicError(f"row {row['name']} needs exactly one of min and max")
-        found.append((row["name"], bench, figure, sides[0], float(row[sides[0]]), bool(row.get("samples"))))
+        found.append((row["name"], bench, figure, sides[0], float(row[sides[0]]), int(row.get("samples", 0))))
     if not found:
         raise SchematicError("the limits file has no binding row")
     return found
 
 
-def runs(folder: Path) -> dict:
+def runs(folder: Path, corners: tuple = CORNERS) -> dict:
     """{point: {figure: value}} from the run folders that signoff sim leaves for one bench, one
     folder a corner or sample (tt, ss_hot, tt_sample_3). A run that printed no figure has none."""
     found = {}
+    names = "|".join(re.escape(corner) for corner in corners)
     for run in sorted(folder.iterdir()) if folder.is_dir() else []:
-        match = re.fullmatch(r"(tt|ss_hot|ff_cold)(_sample_\d+)?", run.name)
+        match = re.fullmatch(rf"({names})(_sample_\d+)?", run.name)
         if not match:
             continue
         figures = {}
@@ -54,14 +56,15 @@ def runs(folder: Path) -> dict:
     return found
 
 
-def judge(table: list, measured: dict, pending: set) -> tuple:
+def judge(table: list, measured: dict, pending: set, key: str = KEY, corners: int = len(CORNERS)) -> tuple:
     """Lines and the verdict. A row that misses is open if a pending schematic key covers it, and a
     pending key that covers no miss must be narrowed or removed."""
     lines, failed, opened, missed = [], False, False, set()
-    keys = {key: key[len(KEY):].rstrip("*") for key in pending if key.startswith(KEY)}
-    for name, bench, figure, side, bound, sampled in table:
+    keys = {item: item[len(key):].rstrip("*") for item in pending if item.startswith(key)}
+    for name, bench, figure, side, bound, samples in table:
+        sampled = samples > 0
         points = {point: values for point, values in measured.get(bench, {}).items() if ("sample" in point) == sampled}
-        expected = 10 if sampled else 3
+        expected = samples if sampled else corners
         misses = []
         if len(points) < expected:
             misses.append(f"{len(points)} of {expected} runs printed figures")
@@ -80,17 +83,21 @@ def judge(table: list, measured: dict, pending: set) -> tuple:
         lines.append(f"{'open' if covered else 'fail'} {name} ({limit}): {'; '.join(misses)}")
         opened |= covered
         failed |= not covered
-    for key, prefix in sorted(keys.items()):
+    for item, prefix in sorted(keys.items()):
         if not any(name.startswith(prefix) for name in missed):
-            lines.append(f"fail {key}: nothing fails under it: narrow or remove the row")
+            lines.append(f"fail {item}: nothing fails under it: narrow or remove the row")
             failed = True
     return lines, "FAIL" if failed else "OPEN" if opened else "PASS"
+
+
+def block(config: str) -> str:
+    return tomllib.loads(Path(config).read_text()).get("name", Path(config).stem)
 
 
 def simulate(config: str, bench: str) -> Path:
     """Run one bench on the schematics and return the folder of its runs, emptied first so that no
     earlier run can stand in for a failed one."""
-    name = tomllib.loads(Path(config).read_text()).get("name", Path(config).stem)
+    name = block(config)
     folder = Path("build") / "signoff" / f"{name}.sim.{bench}" / "spec" / bench
     shutil.rmtree(folder, ignore_errors=True)
     subprocess.run(["signoff", "sim", config, bench, "--schematic"], capture_output=True, text=True)
@@ -104,14 +111,18 @@ def main(argv=None) -> int:
         return 2
     config, limits, pending = argv
     try:
-        table = rows(tomllib.loads(Path(limits).read_text()))
+        specification = tomllib.loads(Path(limits).read_text())
+        table = rows(specification)
+        corners = tuple(corner["name"] for corner in specification.get("corner", []))
+        if not corners:
+            raise SchematicError("the limits file has no corner")
         keys = design.pending_keys(Path(pending).read_text())
-        measured = {bench: runs(simulate(config, bench)) for bench in sorted({row[1] for row in table})}
+        measured = {bench: runs(simulate(config, bench), corners) for bench in sorted({row[1] for row in table})}
     except (OSError, ValueError, KeyError, SchematicError) as error:
         print(f"schematic: cannot check: {error}")
         print("schematic: FAIL")
         return 1
-    lines, verdict = judge(table, measured, keys)
+    lines, verdict = judge(table, measured, keys, f"schematic:{block(config)}:", len(corners))
     for line in lines:
         print(f"schematic: {line}")
     print(f"schematic: {verdict}")

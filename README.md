@@ -1,6 +1,6 @@
 # CALM
 
-CALM is a Python library of layout primitives for the IHP SG13G2 process, and the analog memory blocks we draw with it. The first block is a continuous-time floating-gate trim cell on sg13_hv devices. Layouts are drawn with `klayout.db` and the kit's SG13_dev PCells, and the schematics are written with Hdl21 (ihp-hdl21), which writes the SPICE netlists. Every block is described once, as a device table, and both views are generated from that table.
+CALM is a Python library of layout primitives for the IHP SG13G2 process, and the analog memory blocks we draw with it. The first block is a continuous-time floating-gate trim cell on sg13_hv devices, and the second the 6T bitcell of the SRAM that holds the trim codes, on sg13_lv devices. Layouts are drawn with `klayout.db` and the kit's SG13_dev PCells, and the schematics are written with Hdl21 (ihp-hdl21), which writes the SPICE netlists. Every block is described once, as a device table, and both views are generated from that table.
 
 ## Set-up
 
@@ -17,7 +17,7 @@ Both make a virtual environment in `.venv` with the package and its dependencies
 
 The project needs these tools on the PATH: KLayout, Magic, Netgen, ngspice and `signoff`, the sign-off command. `PDK_ROOT` must point at a folder that holds the `ihp-sg13g2` kit. Layers and rule values are read from the kit's own files.
 
-`signoff run signoff/fgtrim.toml` judges the layouts, netlists and benches against the locked specification in `signoff/fgtrim.limits.toml`. A block is signed off only when the last line that signoff prints is `SIGNOFF PASS`. `SIGNOFF OPEN` means that everything that failed is on the list of open items in `signoff/pending`, so it is not signed off.
+`signoff run signoff/fgtrim.toml` judges the layouts, netlists and benches of the trim block against the locked specification in `signoff/fgtrim.limits.toml`, and `signoff run signoff/sram.toml` those of the SRAM against `signoff/sram.limits.toml`. A block is signed off only when the last line that signoff prints is `SIGNOFF PASS`. `SIGNOFF OPEN` means that everything that failed is on the list of open items in `signoff/pending`, so it is not signed off.
 
 ## Layout of the repository
 
@@ -27,9 +27,9 @@ The project needs these tools on the PATH: KLayout, Magic, Netgen, ngspice and `
 | `blocks/` | one generator a block, writing `build/gds/BLOCK.gds` and `build/netlist/BLOCK.spice` |
 | `views/` | the generated netlists, committed so that signoff can compare them with a fresh build |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
-| `benches/` | the ngspice decks that signoff runs (coupling, programming, run mode, START, programmer transfer) |
+| `benches/` | the ngspice decks that signoff runs (coupling, programming, run mode, START, programmer transfer, bitcell margins) |
 | `models/` | the hot-electron injection model that the benches add to the kit's models |
 | `rules/` | the declared floating nets |
 | `study/` | decks and runs outside CI; `signoff/fgtrim-study.toml` adds the crossing corners |
-| `doc/` | the datasheet of fgtrim, the programmer report and the design review table |
+| `doc/` | the datasheets of fgtrim and the SRAM, the programmer report and the design review table |
 | `tests/` | pytest; `cases/` holds inputs we write, `faults/` the patches that signoff plants |

@@ -106,7 +106,21 @@ The table below comes from the signoff run of `make` (`signoff run signoff/fgtri
 
 ### Monte Carlo
 
-The ten mismatch samples of CI are a gate; their worst figures are in the table above.
+The ten mismatch samples of CI are a gate; their worst figures are in the table above. The spread below comes from 100 samples at tt on the extracted cells, run outside CI with `signoff sim signoff/fgtrim-study.toml program --corner tt --samples 100` and the same for `run`, and summed up by `python study/montecarlo.py` over the run folders.
+
+| figure | limit | samples | mean | sigma | least | greatest |
+|---|---|---|---|---|---|---|
+| converge_mv | at most 25 mV | 99 | 4.17 | 1.83 | 0.30 | 7.69 |
+| time_ms | at most 10 ms | 99 | 1.79 | 0.104 | 1.49 | 2.03 |
+| residual_mv | at most 2.0 mV | 99 | 0.121 | 0.045 | 0.041 | 0.226 |
+| resolution_bits (stretch) | at least 13.0 | 99 | 13.80 | 0.57 | 12.79 | 15.27 |
+| read_lo_v | at least 0.3 V | 99 | 0.730 | 0.031 | 0.651 | 0.813 |
+| fg_stress_v | at most 3.6 V | 99 | 3.254 | 0.024 | 3.215 | 3.316 |
+| exit_shift_mv | at most 1 mV | 99 | 0.0141 | 0.0009 | 0.0119 | 0.0169 |
+| current_na | at most 40 nA | 100 | 20.9 | 2.24 | 15.1 | 28.4 |
+| supply_mv | at most 2 mV | 100 | 0.0010 | 0.0007 | 0 | 0.0025 |
+
+Every sample that printed figures meets every locked row and every design bound. Sample 24 of the programming bench printed none: ngspice stopped the 2.4 V target with "timestep too small" at node iref 1.6 ms after its window, where VX is coming down and the cell takes the full current again. Run by hand for that target alone, it finishes with the largest step at 5 us and at 20 us, and stops only at the bench's 10 us, so we read it as numerical. It is outside CI, and we list it as a weakness: a sample of CI could meet the same stall. The resolution row, a stretch row, falls short of 13 bits on 6 of the 99 samples.
 
 ### Crossings
 
@@ -127,7 +141,7 @@ The slow cold crossing is the slowest, as the design review expected, and progra
 
 ![Target to read-back](img/transfer_tt.png)
 
-Both plots come from `signoff sim signoff/fgtrim.toml program --corner tt --samples 0` followed by `python study/plots.py build/signoff/fgtrim.sim.program/spec/program/tt doc/img`. The first shows VCG from just before START, rising linearly at Iinj/Ccg from the erased 1.0 V until each target, where the cell latches and the clamp holds VCG about a threshold above it. The second shows the run-mode read-back of each target and its residual after a straight line through the outer two.
+Both plots come from the tt run of the programming bench in the signoff run of `make test`, drawn by `python study/plots.py build/signoff/fgtrim/spec/program/tt doc/img`. The first shows VCG from just before START, through the START pulse, where the sink pulls VCG down for 4 us, and then rising linearly at Iinj/Ccg from the erased 1.0 V until each target, where the cell latches and the clamp holds VCG about a threshold above it. The second shows the run-mode read-back of each target and its residual after a straight line through the outer two.
 
 ## Injection model
 
@@ -150,7 +164,7 @@ from FG into the drain line, the subthreshold form of "Continuous-Time Programmi
 - Erase by tunnelling is not simulated. The benches set the erased charge directly, solved so that the cell holds VCG at 1.0 V with the full programming current.
 - The injection constants are a fit for program-mode bias. They extrapolate poorly to run mode, so we give no retention figure.
 - The exit order puts VX down before PROG, where the plan had PROG first, for the reason given under "Programming sequence".
-- With the wells at VX, VS sits higher in program mode and injection is about twice as fast as before, so a START pulse stores more charge: 3.30 mV at ff_cold against the 5 mV bound, where it was 1.72 mV, and 7.57 mV at the ff 125 C crossing, where no bound is set.
+- With the wells at VX, VS sits higher in program mode and injection is 1.6 to 1.9 times as fast as before, so a START pulse stores more charge: 3.30 mV at ff_cold against the 5 mV bound, where it was 1.72 mV, and 7.57 mV at the ff 125 C crossing, where no bound is set.
 - The kit's MIM model puts 55 mOhm in series with the capacitor. In a long transient this lets the charge on FG drift by a few femtoamps, which moves a stored VCG by tens of microvolts a millisecond in the run bench (`study/supply_hand.md`). It is common to all five targets of a programming run, within 0.3 mV, so the calibration removes it.
 
 ## Design changes and the attempts behind them

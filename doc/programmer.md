@@ -17,21 +17,21 @@ We put the steering pair between the OTA and the mirror because a plain OTA outp
 
 ## Transfer
 
-`benches/programmer.sp` holds VS at 4.2 V and sweeps VCG around VTARG = 2.4 V in program mode. It is a study bench, outside the locked rows, and these figures come from `signoff sim signoff/fgtrim-study.toml programmer --corner CORNER` on the extracted programmer.
+`benches/programmer.sp` holds VS at 4.2 V and sweeps VCG around VTARG = 2.4 V in program mode. It is a study bench, outside the locked rows, and these figures come from `signoff sim signoff/fgtrim-study.toml programmer --samples 0` on the extracted programmer, with VX and VB1 at 4.8 V.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | full programming current (VCG 200 mV below VTARG) | 2.93 uA | 2.79 uA | 3.17 uA |
 | VCG - VTARG where the current falls to half | -0.08 mV | -0.06 mV | -0.09 mV |
 | current at VCG = VTARG - 10 mV | 2.91 uA | 2.77 uA | 3.15 uA |
-| current at VCG = VTARG + 2 mV | 0.17 pA | 42 pA | 0.78 nA |
+| current at VCG = VTARG + 2 mV | 0.17 pA | 42 pA | 0.02 pA |
 | current at VCG = VTARG + 10 mV and above | 0.15 pA | 40 pA | 0.13 nA |
 
 Above VTARG the current into VS is only leakage. Its largest value, 0.13 nA at ff_cold, injects about 1.6e-14 A at 4.2 V, which moves 137 fF by about 5 uV in a 40 ms window.
 
 ## Holding VS at every corner
 
-The design review suggested a replica of M1 and mi2 that sets VX, so that VS, and with it Vsd of mfg, would not move with M1's threshold. We did not build it. VX is held at 4.8 V in program mode, and VS then ranges from 4.09 V at ff_cold to 4.34 V at ss_hot. Because injection is fastest where VS is highest, the spread helps at the hot corner and costs at the cold one. The slowest case is the slow cold crossing of the study, where the 3.2 V target took 4.65 ms, less than half of the 10 ms limit (`doc/fgtrim.md`, Crossings). The full programming current of about 3 uA, in the middle of the 2 to 4 uA range, gives that margin.
+The design review suggested a replica of M1 and mi2 that sets VX, so that VS, and with it Vsd of mfg, would not move with M1's threshold. We did not build it. VX is held at 4.8 V in program mode, and VS on the plateau of the 3.2 V target then ranges from 4.23 V at ff_cold to 4.39 V at ss_hot (4.27 V at tt), in the signoff run of `make test`. With m1 and mfg in the VX well rather than the VDD well, VS sits about 0.1 V higher than it did, and the 3.2 V target programs 1.6 to 1.9 times as fast (1.79 ms against 2.91 ms at tt, 1.87 ms against 3.59 ms at ff_cold). Because injection is fastest where VS is highest, the spread helps at the hot corner and costs at the cold one. The slowest case is the slow cold crossing of the study, where the 3.2 V target took 3.65 ms, about a third of the 10 ms limit (`doc/fgtrim.md`, Crossings). The full programming current of about 3 uA, in the middle of the 2 to 4 uA range, gives that margin.
 
 ## A first programming run
 

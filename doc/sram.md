@@ -1,0 +1,85 @@
+# sram
+
+The trim-code SRAM holds one 16-bit code for each cell of the floating-gate array, 8 words in all, on sg13_lv devices at 1.2 V. This page covers its bitcell, `sram6t`, which is drawn and signed off. The array with its decoder, precharge, write drivers and sense amplifiers is not built yet, so the pattern and access-time rows stand on the open-item list.
+
+## sram6t
+
+sram6t is a 6T cell of our own drawing: two cross-coupled inverters (pull-up PU, pull-down PD) and two nMOS access devices (AX) on the word line WL and the bit lines BL and BLB. The device table in `blocks/sram6t.py` writes both the Hdl21 schematic and the layout.
+
+| device | kit device | W/L (um) | d g s b | role |
+|---|---|---|---|---|
+| pd_l | sg13_lv_nmos | 0.8/0.13 | q qb vss vss | pull-down of Q |
+| pd_r | sg13_lv_nmos | 0.8/0.13 | qb q vss vss | pull-down of QB |
+| pu_l | sg13_lv_pmos | 0.3/0.13 | q qb vdd vdd | pull-up of Q |
+| pu_r | sg13_lv_pmos | 0.3/0.13 | qb q vdd vdd | pull-up of QB |
+| ax_l | sg13_lv_nmos | 0.4/0.13 | bl wl q vss | access, BL side |
+| ax_r | sg13_lv_nmos | 0.4/0.13 | blb wl qb vss | access, BLB side |
+
+| port | use |
+|---|---|
+| VDD, VSS | 1.2 V core supply, on Metal1 rails along the top and bottom edges |
+| WL | word line, Metal1 across the cell |
+| BL, BLB | bit lines, Metal2 over the full height |
+
+The cell is 4.08 um wide and 4.315 um high. It abuts its mirrored neighbours in both directions: the VDD and VSS rails, the n-well of the pull-ups and the p-tap implant run along the edges and merge with the neighbour's, and BL and BLB stay 255 nm inside the side edges, so that the BLB lines of two mirrored columns stay apart. VDD and VSS also run down each cell on Metal3, so the rails of an array are joined in metal. Q and QB are labelled in the top cell, and the benches reach them as `xdut.q` and `xdut.qb`. The 2 x 2 tile `sram6t_tile2x2` places the cell with its three mirrors as an array does, and drc and lvs judge it with the cell.
+
+The cell is not ringed. Each cell has a p-tap under its VSS rail and an n-tap under its VDD rail, so every device is a few micrometres from a tie, well inside the 20 um of the kit's latch-up rules. The kit's DRC deck holds LU.a (n-well ties) and has no LU.b. `calm.checks.guard` judges the rings of the hv blocks only, and names both SRAM layouts as not applied, with the count of their sg13_lv gates.
+
+## Sizing
+
+The read margin is smallest at fs_hot, where fast access devices fight slow pull-ups at 1.08 V and 125 C, and the write trip is smallest at sf_cold. The hold margin is smallest at fs_hot too, and it falls as PD widens, because a stronger pull-down moves the inverter's trip point away from the middle. Each step below is `signoff sim signoff/sram.toml margins --samples 0 --schematic` with the pull-down width changed in the table.
+
+| PD W (um) | read SNM at fs_hot | hold SNM at fs_hot | write trip at sf_cold | |
+|---|---|---|---|---|
+| 0.6 | 169.5 mV | 390.0 mV | 271.6 mV | the plan's first sizing; 19.5 mV of read margin |
+| 0.8 | 186.6 mV | 379.2 mV | 255.6 mV | chosen |
+| 1.0 | 199.1 mV | 370.1 mV | 242.6 mV | 20 mV of hold margin left |
+
+The first row repeats the plan's figures for that sizing (169 mV, and 236 mV of read SNM at tt), which the bench read as 169.5 mV and 235.7 mV. At 0.8 um each of the three margins is at least 29 mV above its limit at its worst corner.
+
+## Margins
+
+`benches/margins.sp` runs on the extracted cell. Its loop cannot be cut, so each butterfly is traced in two DC sweeps of one cell: a source forces Q through 1 mOhm and QB is read, then QB is forced and Q is read. Read margin has WL, BL and BLB at vdd, hold margin has WL at 0 V. The write trip sweeps BL down from vdd with WL and BLB at vdd from Q stored high, then BLB from QB stored high. `calm.checks.snm` takes the static noise margin of each lobe as the side of the largest square between the curves (the largest separation along the diagonal, over the square root of 2), and the margin as the smaller lobe. The write trip is the bit-line voltage at which the stored node crosses vdd/2, the worse of the two sides.
+
+The table below comes from the signoff run of `make test` (`signoff run signoff/sram.toml`) on the extracted cell, at the five corners and, for the `_mc` twins, on 30 mismatch samples at tt.
+
+<!-- table written by calm/datasheet.py from a signoff run; do not edit -->
+| row | limit | tt | ss_hot | ff_cold | fs_hot | sf_cold | worst of the samples | worst | margin |
+|---|---|---|---|---|---|---|---|---|---|
+| read_margin | at least 150 mV | 255.7 | 231.3 | 269.9 | 186.6 | 271.1 | 238.9 | 186.6 | 36.6 mV |
+| hold_margin | at least 350 mV | 465.8 | 420.8 | 499.9 | 379.2 | 462.7 | 448.3 | 379.2 | 29.2 mV |
+| write_trip | at least 200 mV | 379.6 | 324.6 | 432.7 | 391.6 | 255.6 | 345.6 | 255.6 | 55.6 mV |
+<!-- end of table -->
+
+The extracted cell has only wiring capacitance and no wire resistance, so its DC margins equal the schematic's to the printed digit. pattern, access_time and standby_current need the array.
+
+| figure | limit | mean | sigma | least | greatest |
+|---|---|---|---|---|---|
+| read_snm_mv | at least 150 mV | 250.6 | 5.5 | 238.9 | 262.5 |
+| hold_snm_mv | at least 350 mV | 461.3 | 5.6 | 448.3 | 473.7 |
+| write_trip_mv | at least 200 mV | 371.4 | 16.6 | 345.6 | 404.6 |
+
+The spread comes from the 30 samples of the same signoff run, summed up by `python study/montecarlo.py build/signoff/sram/spec/margins read_snm_mv hold_snm_mv write_trip_mv`. The mean read margin sits 18 sigma above the limit at tt.
+
+![Butterflies at tt](img/butterfly_tt.png)
+
+![Butterflies at fs_hot](img/butterfly_fs_hot.png)
+
+Both plots come from the margins runs of the signoff run, drawn by `python study/butterfly.py build/signoff/sram/spec/margins doc/img`.
+
+### A second method
+
+At tt the butterfly was checked against Seevinck's definition, the largest DC noise that the cell survives with one source in series with each inverter input, in the sense that pushes the stored state over. `python study/snm_noise.py` builds both from the device table on the schematic and runs them in one ngspice deck.
+
+| condition | butterfly, smaller lobe | butterfly, lobe with Q high | series noise that flips Q high |
+|---|---|---|---|
+| read | 255.7 mV | 255.7 mV | 255.8 mV |
+| hold | 465.8 mV | 465.8 mV | 465.7 mV |
+
+## Faults
+
+The fault `weak_pulldown` (`tests/faults/weak_pulldown.patch`) draws both pull-downs at 0.3 um, the pull-up's width, as if the PU row's width had been copied into the PD rows. It is caught by read_margin, 131.2 mV at fs_hot in the signoff run. PD at the access device's own width, 0.4 um, reads 146 mV there on the schematic, only 4 mV under the limit, which is too close to serve as a fault.
+
+## The proof on the schematics
+
+`calm.checks.schematic` runs the margins bench on the schematic at the five corners and on the 30 samples, and holds each figure to its locked limit. Every corner and sample passes. The pattern and access-time rows have no bench yet and stay open as `schematic:sram:pattern*` and `schematic:sram:access_time*`.
