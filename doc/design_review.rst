@@ -178,8 +178,8 @@ Third review of the plan
 ------------------------
 
 A third review worked cases by hand on the plan as extended for the run-mode repair and for
-release 2. Findings 1, 5 and 6 concern the trim block and are kept here. The others concern the
-array, the SRAM and the CI budget, and are recorded with those blocks.
+release 2. Findings 1, 5 and 6 concern the trim block, and finding 4 the time that CI takes. Findings
+2 and 3 concern the arrays and are recorded with them.
 
 .. list-table::
    :header-rows: 1
@@ -201,6 +201,19 @@ array, the SRAM and the CI budget, and are recorded with those blocks.
        under the diode was first driven from VDD; it ran as a follower and moved the stored VCG by
        0.575 mV at tt (``signoff sim signoff/fgtrim.toml run`` during this change), which the VX
        stage took to 0.0015 mV.
+   * - 4
+     - Release 2 could not fit the 60-minute CI on 2 cores: the pattern runs with their fault, the
+       array benches with mismatch twins and the schematic proofs at every corner came to about 135
+       core-minutes before builds, against 120.
+     - serious
+     - A measured pattern run and a short pattern, no mismatch twins for the arrays, and the new
+       blocks' schematic proofs at tt in CI and at every corner in the study.
+     - The closing note of every release-2 issue gives the CI time on 2 cores, measured with
+       ``taskset -c 0,1`` on a clean clone. With the trim block alone it took 35.0 minutes, and with the
+       bitcell CI_SRAM. The SRAM part, ``signoff run signoff/sram.toml`` with its 30 samples and the
+       weak_pulldown fault, and the schematic proof at the five corners and on 30 samples, took 3.1
+       minutes on one core. The bitcell's margins are DC sweeps, so its proof runs at every corner
+       in CI.
    * - 5
      - Entering from run mode latches an erased cell at VTARG plus the clamp before START. With VD
        at 0 V, FG - VD reaches 3.67 V at ss_hot.

@@ -12,10 +12,12 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from blocks import sram6t  # noqa: E402
+from calm import tech  # noqa: E402
 from calm.checks import snm  # noqa: E402
 
+MODELS = tech.kit_root() / "libs.tech" / "ngspice"
+
 VDD = 1.2
-MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 MODEL = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 

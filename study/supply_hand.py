@@ -12,10 +12,13 @@ from pathlib import Path
 
 import numpy
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from calm import tech  # noqa: E402
+
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 LOW, HIGH = 3.0, 3.6
 PATHS = ("vs", "vcg", "rest")
-SPICEINIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+SPICEINIT = tech.kit_root() / "libs.tech" / "ngspice" / ".spiceinit"
 
 # the kit's cap_cmim without its 55 mOhm series resistor
 BARE_MIM = """.subckt cap_cmim_bare plus minus l=7u w=7u

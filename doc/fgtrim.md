@@ -22,7 +22,7 @@ The device table in `blocks/fgcell.py` is the one source of both views. mfg, mi1
 | couple.cg_ratio | 0.944 | 0.948 | 0.938 | at least 0.90 |
 | couple.drain_ratio | 0.0017 | 0.0016 | 0.0019 | at most 0.005 |
 
-These come from `benches/couple.sp` on the extracted cell, in the signoff run of `make test`. The bench holds VX and VTUN at the run reference of 3.0 V, solves the FG charge at which the cell's own loop holds VCG at 2.0 V, releases FG, steps VCG by 100 mV and then VD by 0.5 V. By hand from the same extracted netlist (`python -m calm.checks.divider build/extracted/fgcell.spice`), Ccg is 150.0 fF and the total on FG is 164.6 fF, which gives 0.918 and 0.0017. The hand total counts the full gate capacitance of mfg, which runs in weak inversion and has less, so the bench ratio comes out a little higher.
+These come from `benches/couple.sp` on the extracted cell, in the signoff run of `make test`. The bench holds VX and VTUN at the run reference of 3.0 V, solves the FG charge at which the cell's own loop holds VCG at 2.0 V, releases FG, steps VCG by 100 mV and then VD by 0.5 V. By hand from the same extracted netlist (`python -m calm.checks.divider build/extracted/fgcell.spice`), Ccg is 150.0 fF and the total on FG is 164.5 fF, which gives 0.918 and 0.0017. The hand total counts the full gate capacitance of mfg, which runs in weak inversion and has less, so the bench ratio comes out a little higher.
 
 ## fgtrim
 
