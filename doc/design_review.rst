@@ -210,7 +210,8 @@ release 2. Findings 1, 5 and 6 concern the trim block, and finding 4 the time th
        blocks' schematic proofs at tt in CI and at every corner in the study.
      - The closing note of every release-2 issue gives the CI time on 2 cores, measured with
        ``taskset -c 0,1`` on a clean clone. With the trim block alone it took 35.0 minutes, and with the
-       bitcell CI_SRAM. The SRAM part, ``signoff run signoff/sram.toml`` with its 30 samples and the
+       bitcell added 31.3 minutes; both ran while other simulations used the machine's other six
+       cores, which moves such a figure by a few minutes. The SRAM part, ``signoff run signoff/sram.toml`` with its 30 samples and the
        weak_pulldown fault, and the schematic proof at the five corners and on 30 samples, took 3.1
        minutes on one core. The bitcell's margins are DC sweeps, so its proof runs at every corner
        in CI.
