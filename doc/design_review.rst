@@ -74,7 +74,7 @@ and nothing covers the finding until then.
      - serious
      - START may never drive more than the full programming current.
      - ``benches/start.sp`` pulses START into a cell latched above its target; the stored shift,
-       charge over Ccg, is held at 5 mV at ff_cold by ``calm.checks.design`` and reads 3.29 mV in
+       charge over Ccg, is held at 5 mV at ff_cold by ``calm.checks.design`` and reads 3.30 mV in
        the signoff run. The bench also prints the peak source current of mfg, which overshoots the
        full current for well under a microsecond at the START edge. Every programming run now
        enters through START as well.

@@ -113,3 +113,13 @@ def test_command_line_prints_millivolts(capsys):
     assert capsys.readouterr().out == "read_snm_mv = 370\nhold_snm_mv = 500\nwrite_trip_mv = 325\n"
     assert snm.main([str(RUN)]) == 2
     assert snm.main([str(RUN), "vdd"]) == 2
+
+
+def test_worse_write_side_in_either_order(tmp_path, capsys):
+    # the Q side trips at 0.325 V and the QB side at 0.4 V; swapped, the QB side is the worse one
+    shutil.copytree(RUN, tmp_path, dirs_exist_ok=True)
+    first, second = (tmp_path / "write_q.txt").read_text(), (tmp_path / "write_qb.txt").read_text()
+    (tmp_path / "write_q.txt").write_text(second)
+    (tmp_path / "write_qb.txt").write_text(first)
+    assert snm.figures(tmp_path, VDD)["write_trip_mv"] == pytest.approx(325)
+    assert snm.figures(RUN, VDD)["write_trip_mv"] == pytest.approx(325)

@@ -99,7 +99,7 @@ The table below comes from the signoff run of `make` (`signoff run signoff/fgtri
 | resolution (stretch) | at least 13 | 13.49 | 13.81 | 14.58 | 12.99 | 12.99 | -0.0142 |
 | read_lo (stretch) | at least 0.3 V | 0.7236 | 0.921 | 0.6142 |  | 0.6142 | 0.314 V |
 | fg_stress (stretch) | at most 3.6 V | 3.23 | 3.26 | 3.242 |  | 3.26 | 0.34 V |
-| start_shift (stretch) | at most 5 mV |  |  | 3.297 |  | 3.297 | 1.7 mV |
+| start_shift (stretch) | at most 5 mV |  |  | 3.295 |  | 3.295 | 1.7 mV |
 | exit_shift (stretch) | at most 1 mV | 0.01424 | 0.01311 | 0.0207 |  | 0.0207 | 0.979 mV |
 | supply_hold (stretch) | at most 2 mV | 0.001 | 0.0285 | 0.0015 |  | 0.0285 | 1.97 mV |
 <!-- end of table -->
