@@ -2,8 +2,8 @@
 
 PYTHON := .venv/bin/python
 CONFIG := signoff/fgtrim.toml
-BLOCKS := fgcell programmer fgtrim sram6t
-LAYOUTS := fgcell programmer fgtrim sram6t sram6t_tile2x2
+BLOCKS := fgcell programmer fgtrim sram6t sram_column sram_row sram
+LAYOUTS := fgcell programmer fgtrim sram6t sram6t_tile2x2 sram
 
 .PHONY: all test views checks antenna signoff schematic numerics datasheet pytest clean
 
@@ -44,10 +44,11 @@ signoff: views
 	signoff run signoff/sram.toml -v | tee build/signoff-sram.txt
 	tail -n 1 build/signoff-sram.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
-# Every locked row on the schematics, before extraction
+# Every locked row on the schematics, before extraction. The SRAM pattern runs at tt alone here
+# and at its other corners in the study.
 schematic: signoff
 	$(PYTHON) -m calm.checks.schematic $(CONFIG) signoff/fgtrim.limits.toml signoff/pending
-	$(PYTHON) -m calm.checks.schematic signoff/sram.toml signoff/sram.limits.toml signoff/pending
+	$(PYTHON) -m calm.checks.schematic signoff/sram.toml signoff/sram.limits.toml signoff/pending pattern=tt
 
 # Halving the largest step and changing the integrator at tt must leave the programming figures
 numerics: schematic

@@ -73,3 +73,25 @@ def write_block(module: h.Module, layout: kdb.Layout, generator: str) -> None:
     """Both views of a block: its netlist and its GDS."""
     write_netlist(module, generator)
     write_gds(layout, module.name)
+
+
+# Rows of a device table for the sg13_lv blocks, sizes in um
+LV_LENGTH = 0.13
+
+
+def nmos(w: float, d: str, g: str, s: str, ng: int = 1, l: float = LV_LENGTH) -> dict:
+    return {"kind": "nmos", "w": w, "l": l, "ng": ng, "d": d, "g": g, "s": s, "b": "vss"}
+
+
+def pmos(w: float, d: str, g: str, s: str, ng: int = 1, l: float = LV_LENGTH) -> dict:
+    return {"kind": "pmos", "w": w, "l": l, "ng": ng, "d": d, "g": g, "s": s, "b": "vdd"}
+
+
+def inverter(name: str, source: str, out: str, wn: float, wp: float, ngn: int = 1, ngp: int = 1) -> dict:
+    return {f"{name}_n": nmos(wn, out, source, "vss", ngn), f"{name}_p": pmos(wp, out, source, "vdd", ngp)}
+
+
+def nand2(name: str, a: str, b: str, out: str, wn: float, wp: float) -> dict:
+    """Input a sits next to the output in the nMOS stack."""
+    return {f"{name}_na": nmos(wn, out, a, f"{name}_s"), f"{name}_nb": nmos(wn, f"{name}_s", b, "vss"),
+            f"{name}_pa": pmos(wp, out, a, "vdd"), f"{name}_pb": pmos(wp, out, b, "vdd")}

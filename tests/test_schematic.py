@@ -103,3 +103,21 @@ def test_corners_samples_and_key_follow_the_block(tmp_path):
     # the miss is open only under the block's own key
     assert schematic.judge(table, broken, {"schematic:fgtrim:*"}, "schematic:sram:", len(corners))[1] == "FAIL"
     assert schematic.judge(table, broken, {"schematic:sram:*"}, "schematic:sram:", len(corners))[1] == "OPEN"
+
+
+def test_a_bench_run_at_one_corner_alone(runs_folder):
+    logs = {"tt": "gain_db = 60\n"} | {f"tt_sample_{n}": f"gain_db = {50 + n}\n" for n in range(1, 11)}
+    for name, text in logs.items():
+        (runs_folder / name).mkdir(parents=True)
+        (runs_folder / name / "run.log").write_text(text)
+    lines, result = schematic.judge(TABLE, {"ac": schematic.runs(runs_folder)}, set(), corners=3, alone={"ac": "tt"})
+    assert result == "PASS" and "pass gain: 60 (at least 50, at tt alone)" in lines
+    # without the tt run the row has no figure at all
+    (runs_folder / "tt" / "run.log").write_text("")
+    assert schematic.judge(TABLE, {"ac": schematic.runs(runs_folder)}, set(), corners=3, alone={"ac": "tt"})[1] == "FAIL"
+
+
+@pytest.mark.parametrize("words", [["pattern"], ["pattern=nokit_corner"], ["=tt"]])
+def test_bad_corner_argument_fails(words):
+    with pytest.raises(schematic.SchematicError):
+        schematic.parse_alone(words, ("tt", "ss_hot"))

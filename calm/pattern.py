@@ -1,0 +1,168 @@
+"""The write-and-read pattern of the trim-code SRAM, and the deck that drives it.
+
+Usage: python -m calm.pattern   (rewrites benches/pattern.sp and benches/standby.sp)"""
+
+import sys
+from pathlib import Path
+
+ROWS = 8
+COLUMNS = 16
+ADDRESS = 3
+FULL = (1 << COLUMNS) - 1
+
+# Timing in ns: CLK rises at FIRST + k * CYCLE and is high for HIGH; the inputs of a cycle change
+# SETUP before its rising edge, while CLK is low, and hold until the next change.
+CYCLE = 10.0
+HIGH = 5.0
+FIRST = 5.0
+SETUP = 4.5
+EDGE = 0.1
+INPUT_EDGE = 0.3
+# Every Q carries this load, a few gate inputs and their wire
+LOAD_FF = 10
+DECK = Path("benches/pattern.sp")
+STANDBY = Path("benches/standby.sp")
+
+
+def word(address: int) -> int:
+    """Odd addresses hold the complement of the even ones, and the address is written into bits 0
+    to 2, 5 to 7 and 10 to 12, so every word is different from every word and its complement."""
+    base = FULL if address & 1 else 0
+    return base ^ (address * 0x0421)
+
+
+def cycles() -> list:
+    """(operation, address, word) for each cycle. The cells start holding word(address), set by .ic as
+    if written before the run; every address is read, written with the complement and read again.
+    So every cell returns both values and is flipped by a write, every column writes and senses both
+    values, and a second row on any address shows as a wrong word."""
+    found = [("read", address, word(address)) for address in range(ROWS)]
+    found += [("write", address, word(address) ^ FULL) for address in range(ROWS)]
+    found += [("read", address, word(address) ^ FULL) for address in range(ROWS)]
+    return found
+
+
+def stored(row: int, column: int) -> int:
+    """The start state: each row holds its address's word."""
+    return word(row) >> column & 1
+
+
+def rise(index: int) -> float:
+    return FIRST + index * CYCLE
+
+
+def stop_ns() -> float:
+    return rise(len(cycles()))
+
+
+def _pwl(levels: list) -> str:
+    """PWL points of a digital input that takes levels[k] from SETUP before rise(k)."""
+    points = [(0.0, levels[0])]
+    for index in range(1, len(levels)):
+        if levels[index] != levels[index - 1]:
+            change = rise(index) - SETUP
+            points += [(change, levels[index - 1]), (change + INPUT_EDGE, levels[index])]
+    return " ".join(f"{time:g}n {'{vdd}' if level else 0}" for time, level in points)
+
+
+def deck() -> str:
+    sequence = cycles()
+    inputs = {"we": [op == "write" for op, _, _ in sequence]}
+    for bit in range(ADDRESS):
+        inputs[f"a{bit}"] = [address >> bit & 1 for _, address, _ in sequence]
+    # D holds the next write's word through the reads, so only writes change it
+    data, held = [], next(value for op, _, value in sequence if op == "write")
+    for op, _, value in sequence:
+        held = value if op == "write" else held
+        data.append(held)
+    for bit in range(COLUMNS):
+        inputs[f"d{bit}"] = [value >> bit & 1 for value in data]
+
+    clock = ["0n 0"]
+    for index in range(len(sequence)):
+        start = rise(index)
+        clock.append(f"{start - EDGE / 2:g}n 0 {start + EDGE / 2:g}n {{vdd}} "
+                     f"{start + HIGH - EDGE / 2:g}n {{vdd}} {start + HIGH + EDGE / 2:g}n 0")
+    ports = " ".join(["vdd", "0", "clk", "we"] + [f"a{n}" for n in range(ADDRESS)]
+                     + [f"d{n}" for n in range(COLUMNS)] + [f"q{n}" for n in range(COLUMNS)])
+    probes = " ".join(["v(clk)", "v(xdut.sae)", "v(xdut.wl0)"] + [f"v(q{n})" for n in range(COLUMNS)]
+                      + [f"v(xdut.bl{n})" for n in range(COLUMNS)] + [f"v(xdut.blb{n})" for n in range(COLUMNS)])
+    lines = [
+        "Write-and-read pattern of the sram array at a 10 ns cycle",
+        "",
+        "* Written by calm/pattern.py; do not edit. The post script compares each read with the word",
+        "* that the pattern wrote and takes the access time and the split at the sense instant.",
+        ".csparam tstop = " + f"{stop_ns():g}n",
+        "",
+        "vdd vdd 0 {vdd}",
+        "vclk clk 0 pwl(" + " ".join(clock) + ")",
+    ]
+    for name, levels in inputs.items():
+        lines.append(f"v{name} {name} 0 pwl({_pwl(levels)})")
+    lines += [f"cq{n} q{n} 0 {LOAD_FF}f" for n in range(COLUMNS)]
+    lines += ["", f"xdut {ports} sram", "", *start_state(stored), ""]
+    lines += [
+        "* KLU took a quarter off the run. Trapezoidal integration rang on Q and stopped at sf_cold.",
+        ".options klu method=gear",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "tran 20p $&tstop 0 2n",
+        f"wrdata pattern.txt {probes}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def start_state(stored) -> list:
+    """.ic lines that set every cell to stored(row, column) and every output latch to 0. The DC
+    operating point would leave each of these latches on its metastable point, which costs the run
+    its start and is no state that a powered array can hold."""
+    lines = []
+    for row in range(ROWS):
+        for column in range(COLUMNS):
+            high = stored(row, column)
+            lines.append(f".ic v(xdut.xr{row}c{column}.q)={'{vdd}' if high else 0} "
+                         f"v(xdut.xr{row}c{column}.qb)={0 if high else '{vdd}'}")
+    lines += [f".ic v(xdut.xcol{column}.la)=0 v(xdut.xcol{column}.lb)={{vdd}}" for column in range(COLUMNS)]
+    return lines
+
+
+def standby_deck() -> str:
+    """The array holding a checkerboard with the clock stopped low, so the bit lines sit precharged."""
+    ports = " ".join(["vdd", "0", "0", "0"] + ["0"] * ADDRESS + ["0"] * COLUMNS + [f"q{n}" for n in range(COLUMNS)])
+    lines = [
+        "Supply current of the sram array holding data with the clock stopped",
+        "",
+        "* Written by calm/pattern.py; do not edit. The cells start from a checkerboard set by .ic, which",
+        "* stands for data written before the clock stopped, and every input is held at 0 V. A nodeset",
+        "* left the operating point on the metastable point of every cell (0.48 V at ss_hot), 683 uA.",
+        "",
+        "vdd vdd 0 {vdd}",
+        f"xdut {ports} sram",
+        "",
+        *start_state(lambda row, column: (row + column) & 1),
+        "",
+    ]
+    lines += [
+        "",
+        ".options klu",
+        ".control",
+        "tran 1n 2n",
+        "let current_ua = -i(vdd)[length(time) - 1] * 1e6",
+        "print current_ua",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None) -> int:
+    DECK.write_text(deck())
+    STANDBY.write_text(standby_deck())
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

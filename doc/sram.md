@@ -1,6 +1,57 @@
 # sram
 
-The trim-code SRAM holds one 16-bit code for each cell of the floating-gate array, 8 words in all, on sg13_lv devices at 1.2 V. This page covers its bitcell, `sram6t`, which is drawn and signed off. The array with its decoder, precharge, write drivers and sense amplifiers is not built yet, so the pattern and access-time rows stand on the open-item list.
+The trim-code SRAM holds one 16-bit code for each cell of the floating-gate array, 8 words in all, on sg13_lv devices at 1.2 V. It contains 128 cells of our own bitcell `sram6t`, a 3-to-8 decoder with a word-line driver on each row, and on each column a precharge and equaliser, a write driver, a sense amplifier and an output latch. There is no column multiplexer, so a word is one row. `blocks/sram.py` places the whole block, and `blocks/sram_row.py` and `blocks/sram_column.py` draw the periphery, each from a device table that also writes the Hdl21 schematic. No kit standard cell or macro is used.
+
+## The block
+
+The array is 16 columns by 8 rows of sram6t, with odd rows mirrored top to bottom and odd columns side to side, so the rails, wells and bit lines of neighbours merge. The row drivers (`sram_row`, 12.7 um wide) sit to the left of each row at the bitcell's 4.315 um pitch, and the column periphery (`sram_column`, 28 um tall) sits under each column at its 4.08 um pitch. The control block (`sram_control`) fills the corner below the row drivers. Seven vertical Metal2 lines carry the clock and the true and complement address from the control block up through the row drivers, and three Metal4 tracks carry the precharge, write enable and sense enable along the column periphery. VDD and VSS run on the bitcells' Metal1 rails and Metal3 lines and meet two Metal4 buses under the periphery.
+
+The layout is 6271.7 um2 (the signoff figure sram.area_um2), of which the array is 65.28 um x 34.52 um. LVS sees it as one flat cell of 1338 devices and 39 ports.
+
+| port | direction | use |
+|---|---|---|
+| vdd, vss | supply | 1.2 V core supply, on the two Metal4 buses under the periphery |
+| clk | in | a rising edge starts an access; while it is low the bit lines are precharged |
+| we | in | 1 writes d to the addressed word, 0 reads it to q |
+| a0 to a2 | in | word address |
+| d0 to d15 | in | write data, Metal2 at the bottom edge of each column |
+| q0 to q15 | out | read data, held until the next read |
+
+### Timing
+
+Everything follows CLK. While CLK is low the precharge and equaliser hold every bit-line pair at vdd and the sense amplifiers are reset. When CLK rises, the addressed row's NAND (the clock and its three address lines) raises its word line, which stays up while CLK is high. A write pulls BL or BLB of each column low through two nMOS in series, gated by wen (CLK and WE). A read fires the sense enable from a chain of five inverters and a NAND with the inverse of WE, so the sense amplifiers never fire in a write cycle and Q keeps the last read. The output latch is a pair of NAND gates that the sense amplifier sets or resets, and Q is buffered from it.
+
+The inputs are not registered. A, WE and D must be stable before CLK rises and stay so until CLK has fallen. The pattern bench changes them 4.5 ns before the rising edge and 0.5 ns after the falling edge, with 0.3 ns edges, and we have not searched for the smallest setup and hold times.
+
+![One write and one read of address 0 on column 0 at tt](img/sram_timing_tt.png)
+
+The plot comes from the tt pattern run of the signoff run, drawn by `python study/sram_timing.py build/signoff/sram/spec/pattern/tt doc/img/sram_timing_tt.png`.
+
+### Sense timing
+
+The chain is sized so that a read senses with more than 100 mV of split at ss_hot. The table gives the least split over every read and column at the instant the sense enable crosses vdd/2, in the sense of the stored value, from the same runs as the access time (split_mv, printed by the pattern bench). The smallest, at sf_cold, is where slow access devices meet a chain that is fast in its pMOS.
+
+SPLIT_TABLE
+
+## Pattern and access time
+
+`benches/pattern.sp` runs the extracted array at a 10 ns cycle. The cells start from a known word in every row, set by `.ic` as if written before the run, and the output latches start at 0. The bench reads all eight words, writes each with its complement and reads all eight again, 24 cycles in all. Every word differs from every other word and from every complement (odd addresses hold the complement of the even ones, with the address written into bits 0 to 2, 5 to 7 and 10 to 12), so a second row on any address, or a wrong row, reads back as a wrong word. Every cell returns both values and is flipped by a write, and every column writes and senses both values. This is what the full sequence of the plan (write, read, write the complements, read) does, without the first eight writes. Those writes would not flip every cell in any case, because the state they overwrite is arbitrary. A DC operating point would put every latch on its metastable point, so the start state also spares the run a start that no powered array can be in.
+
+`calm.checks.pattern` compares each read, 0.5 ns before the next rising edge, with the word the pattern stored, and prints pattern.errors (bits read wrong), pattern.access_ns (the latest Q crossing of vdd/2 after its rising edge, over every read) and pattern.split_mv. Every Q carries 10 fF. The deck is written by `python -m calm.pattern` from the same pattern that the check reads, and a test holds the committed deck to it.
+
+The bench uses KLU, which took a quarter off the run, and Gear integration, because trapezoidal integration rang on Q and stopped with too small a timestep at sf_cold. Looser tolerances were tried and dropped: reltol=3e-3 read 5 bits wrong at tt and chgtol=1e-13 read 87 bits wrong, on a design that reads none wrong at the default tolerances. RUN_TIME
+
+### Access time by hand
+
+`python study/access_hand.py` takes C_BL of column 0 by parts (the extracted wiring of the tt run and the device capacitances from the kit's model cards), the read current of one cell and the currents of a 1 um nMOS and pMOS from the operating point at tt, and compares the fall of the bit line and the access time with the tt run.
+
+ACCESS_TABLE
+
+The bit line falls within 20% of I_read / C_BL. For the access time the hand adds five stage delays, C x vdd / (2 I), to the sense enable's delay from the run, and reads 20% short. The sense amplifier's regeneration from a 200 mV split and the slow edges of a loaded latch are not in the stage model.
+
+## Standby
+
+`benches/standby.sp` holds a checkerboard in the cells, set by `.ic`, with CLK low and every input at 0 V, and prints the supply current (standby.current_ua, a stretch row). It is set by leakage, and it is largest at fs_hot, 0.74 uA against the 1.0 uA stretch limit.
 
 ## sram6t
 
