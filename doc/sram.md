@@ -21,31 +21,55 @@ The layout is 6271.7 um2 (the signoff figure sram.area_um2), of which the array 
 
 Everything follows CLK. While CLK is low the precharge and equaliser hold every bit-line pair at vdd and the sense amplifiers are reset. When CLK rises, the addressed row's NAND (the clock and its three address lines) raises its word line, which stays up while CLK is high. A write pulls BL or BLB of each column low through two nMOS in series, gated by wen (CLK and WE). A read fires the sense enable from a chain of five inverters and a NAND with the inverse of WE, so the sense amplifiers never fire in a write cycle and Q keeps the last read. The output latch is a pair of NAND gates that the sense amplifier sets or resets, and Q is buffered from it.
 
-The inputs are not registered. A, WE and D must be stable before CLK rises and stay so until CLK has fallen. The pattern bench changes them 4.5 ns before the rising edge and 0.5 ns after the falling edge, with 0.3 ns edges, and we have not searched for the smallest setup and hold times.
+The inputs are not registered. A, WE and D must be stable before CLK rises and stay so until CLK has fallen. The pattern bench changes them once a cycle, 0.5 ns after the falling edge (4.5 ns before the next rising edge), with 0.3 ns edges, and we have not searched for the smallest setup and hold times.
+
+The word line stays up for the whole high phase, so a read discharges the low bit line to 0 V and the precharge restores it while CLK is low. In a write the undriven bit line sags to about 0.45 V while the old state still pulls on it, and the flipped cell lifts it only to about 0.75 V through its access device before the precharge returns.
 
 ![One write and one read of address 0 on column 0 at tt](img/sram_timing_tt.png)
 
-The plot comes from the tt pattern run of the signoff run, drawn by `python study/sram_timing.py build/signoff/sram/spec/pattern/tt doc/img/sram_timing_tt.png`.
+The plot comes from the tt pattern run of the signoff run of `make test` on commit 5b1ae43, drawn by `python study/sram_timing.py build/signoff/sram/spec/pattern/tt doc/img/sram_timing_tt.png`.
 
 ### Sense timing
 
 The chain is sized so that a read senses with more than 100 mV of split at ss_hot. The table gives the least split over every read and column at the instant the sense enable crosses vdd/2, in the sense of the stored value, from the same runs as the access time (split_mv, printed by the pattern bench). The smallest, at sf_cold, is where slow access devices meet a chain that is fast in its pMOS.
 
-SPLIT_TABLE
+| corner | tt | ss_hot | ff_cold | fs_hot | sf_cold |
+|---|---|---|---|---|---|
+| least split at the sense instant | 210.1 mV | 180.2 mV | 218.8 mV | 198.8 mV | 139.5 mV |
+
+These come from the pattern runs of the signoff run of `make test` on commit 5b1ae43, the run that wrote the specification table below.
 
 ## Pattern and access time
 
-`benches/pattern.sp` runs the extracted array at a 10 ns cycle. The cells start from a known word in every row, set by `.ic` as if written before the run, and the output latches start at 0. The bench reads all eight words, writes each with its complement and reads all eight again, 24 cycles in all. Every word differs from every other word and from every complement (odd addresses hold the complement of the even ones, with the address written into bits 0 to 2, 5 to 7 and 10 to 12), so a second row on any address, or a wrong row, reads back as a wrong word. Every cell returns both values and is flipped by a write, and every column writes and senses both values. This is what the full sequence of the plan (write, read, write the complements, read) does, without the first eight writes. Those writes would not flip every cell in any case, because the state they overwrite is arbitrary. A DC operating point would put every latch on its metastable point, so the start state also spares the run a start that no powered array can be in.
+`benches/pattern.sp` runs the extracted array at a 10 ns cycle. The cells start from a known word in every row, set by `.ic` as if written before the run, and the output latches start at 0. The bench reads all eight words, writes each with its complement and reads all eight again, 24 cycles in all. Every word differs from every other word and from every complement (odd addresses hold the complement of the even ones, with the address written into bits 0 to 2, 5 to 7 and 10 to 12), so a second row on any address, or a wrong row, reads back as a wrong word. Every cell returns both values and is flipped by a write, and every column writes and senses both values. This does what the full sequence (write, read, write the complements, read) does, without the first eight writes. Those writes would not flip every cell in any case, because the state they overwrite is arbitrary. A DC operating point would put every latch on its metastable point, so the start state also spares the run a start that no powered array can be in.
 
 `calm.checks.pattern` compares each read, 0.5 ns before the next rising edge, with the word the pattern stored, and prints pattern.errors (bits read wrong), pattern.access_ns (the latest Q crossing of vdd/2 after its rising edge, over every read) and pattern.split_mv. Every Q carries 10 fF. The deck is written by `python -m calm.pattern` from the same pattern that the check reads, and a test holds the committed deck to it.
 
-The bench uses KLU, which took a quarter off the run, and Gear integration, because trapezoidal integration rang on Q and stopped with too small a timestep at sf_cold. Looser tolerances were tried and dropped: reltol=3e-3 read 5 bits wrong at tt and chgtol=1e-13 read 87 bits wrong, on a design that reads none wrong at the default tolerances. RUN_TIME
+The bench uses KLU, which took a quarter off the run, and Gear integration, because trapezoidal integration rang on Q and stopped with too small a timestep at sf_cold. Looser tolerances were tried on an earlier 32-cycle form of the pattern with trapezoidal integration and dropped: reltol=3e-3 read 5 bits wrong at tt and chgtol=1e-13 read 87 bits wrong, where the default tolerances read none wrong. One run at tt on the extracted array took 144 s of one core (ngspice pinned to one core of this machine, on the deck of commit 5b1ae43), within the 2.5 minutes that a run may take, and the bench's time-out is 5 minutes.
 
 ### Access time by hand
 
 `python study/access_hand.py` takes C_BL of column 0 by parts (the extracted wiring of the tt run and the device capacitances from the kit's model cards), the read current of one cell and the currents of a 1 um nMOS and pMOS from the operating point at tt, and compares the fall of the bit line and the access time with the tt run.
 
-ACCESS_TABLE
+| part of C_BL | fF |
+|---|---|
+| wiring (extracted) | 9.90 |
+| access drains | 2.81 |
+| precharge and equaliser | 1.11 |
+| write driver | 0.85 |
+| sense input gate | 2.91 |
+| total | 17.59 |
+
+read current 109.3 uA; 1 um nMOS 401 uA, 1 um pMOS 211 uA
+
+| figure | by hand | from the run | ratio |
+|---|---|---|---|
+| fall of the bit line (mV/ps) | 6.21 | 5.24 | 1.19 |
+| access time (ns) | 0.692 | 0.864 | 0.80 |
+
+sense enable 449 ps and word line 330 ps after CLK; sense enable 97 ps, sense amplifier 37 ps, latch, la rises 31 ps, latch, lb falls 50 ps, output, q rises 27 ps
+
+The figures come from the tt pattern run of the same signoff run.
 
 The bit line falls within 20% of I_read / C_BL. For the access time the hand adds five stage delays, C x vdd / (2 I), to the sense enable's delay from the run, and reads 20% short. The sense amplifier's regeneration from a 200 mV split and the slow edges of a loaded latch are not in the stage model.
 
@@ -100,9 +124,12 @@ The table below comes from the signoff run of `make test` (`signoff run signoff/
 | read_margin | at least 150 mV | 255.7 | 231.3 | 269.9 | 186.6 | 271.1 | 238.9 | 186.6 | 36.6 mV |
 | hold_margin | at least 350 mV | 465.8 | 420.8 | 499.9 | 379.2 | 462.7 | 448.3 | 379.2 | 29.2 mV |
 | write_trip | at least 200 mV | 379.6 | 324.6 | 432.7 | 391.6 | 255.6 | 345.6 | 255.6 | 55.6 mV |
+| pattern | at most 0 | 0 | 0 | 0 | 0 | 0 |  | 0 | 0 |
+| access_time | at most 2 ns | 0.8644 | 1.416 | 0.5407 | 1.06 | 1.299 |  | 1.416 | 0.584 ns |
+| standby_current (stretch) | at most 1 uA | 0.01648 | 0.07457 | 0.03035 | 0.7409 | 0.002366 |  | 0.7409 | 0.259 uA |
 <!-- end of table -->
 
-The extracted cell has only wiring capacitance and no wire resistance, so its DC margins equal the schematic's to the printed digit. pattern, access_time and standby_current need the array.
+The extracted cell has only wiring capacitance and no wire resistance, so its DC margins equal the schematic's to the printed digit. The pattern, access_time and standby_current rows are taken on the whole extracted array.
 
 | figure | limit | mean | sigma | least | greatest |
 |---|---|---|---|---|---|
@@ -131,6 +158,29 @@ At tt the butterfly was checked against Seevinck's definition, the largest DC no
 
 The fault `weak_pulldown` (`tests/faults/weak_pulldown.patch`) draws both pull-downs at 0.3 um, the pull-up's width, as if the PU row's width had been copied into the PD rows. It is caught by read_margin, 131.2 mV at fs_hot in the signoff run. PD at the access device's own width, 0.4 um, reads 146 mV there on the schematic, only 4 mV under the limit, which is too close to serve as a fault.
 
+The fault `double_select` (`tests/faults/double_select.patch`) shorts word lines 4 and 5 with a Metal1 strap beyond the last column, in the layout and the schematic alike, so the decoder output of either row drives both. The selected row's driver then fights the other's, both rows sit on the bit lines at a level between the rails, and rows that hold different words read back wrong. It is caught by pattern, with 32 bits read wrong at every corner in the signoff run of `make test` on commit 5b1ae43.
+
 ## The proof on the schematics
 
-`calm.checks.schematic` runs the margins bench on the schematic at the five corners and on the 30 samples, and holds each figure to its locked limit. Every corner and sample passes. The pattern and access-time rows have no bench yet and stay open as `schematic:sram:pattern*` and `schematic:sram:access_time*`.
+`calm.checks.schematic` runs the margins bench on the schematic at the five corners and on the 30 samples, and the pattern bench at tt alone (its argument `pattern=tt`), and holds each figure to its locked limit. Every corner and sample passes. The pattern bench ran at the other corners in the study, `signoff sim signoff/sram.toml pattern --schematic`:
+
+| corner | errors | access_ns | split_mv |
+|---|---|---|---|
+| tt | 0 | 0.625 | 1022 |
+| ss_hot | 0 | 0.980 | 876 |
+| ff_cold | 0 | 0.413 | 1099 |
+| fs_hot | 0 | 0.781 | 921 |
+| sf_cold | 0 | 0.808 | 852 |
+
+The schematic has no wiring, so its bit lines are less than half as heavy as the extracted ones and split four to six times as far by the sense instant, and its access time is 0.13 to 0.49 ns shorter.
+
+## Crossings
+
+`signoff/sram-study.toml` adds the two crossings of the SRAM's ranges, ss at -40 C and ff at 125 C, both at 1.08 V. Each bench ran once there on the extracted layouts, with `signoff sim signoff/sram-study.toml BENCH --corner CORNER` (the margins bench with `--samples 0`).
+
+| crossing | read SNM | hold SNM | write trip | errors | access_ns | split_mv | standby |
+|---|---|---|---|---|---|---|---|
+| ss_cold | 266.7 mV | 472.4 mV | 283.6 mV | 0 | 1.953 | 163.6 | 0.0006 uA |
+| ff_hot | 191.6 mV | 377.5 mV | 354.7 mV | 0 | 0.821 | 179.8 | 2.86 uA |
+
+Every locked row holds at both crossings, but with little room. The access time at ss_cold is 1.95 ns against the 2.0 ns limit, because at 1.08 V the devices are slower cold than hot, and the hold margin at ff_hot is 1.7 mV below its worst named corner. The standby current at ff_hot is 2.9 uA, above the 1.0 uA of the stretch row, which the named corners meet.
