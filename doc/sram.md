@@ -39,6 +39,21 @@ The chain is sized so that a read senses with more than 100 mV of split at ss_ho
 
 These come from the pattern runs of the signoff run of `make test` on commit 5b1ae43, the run that wrote the specification table below.
 
+The split is sensitive to the simulator's tolerance, because the bit line falls at several mV/ps at the sense instant and the step control moves the edges by tens of picoseconds. We ran the same decks of that signoff run again with reltol tightened from the default 1e-3, with ngspice by hand in a copy of each run folder:
+
+| corner | reltol | least split | access_ns | errors |
+|---|---|---|---|---|
+| tt | 1e-3 (signoff) | 210.1 mV | 0.864 | 0 |
+| tt | 3e-4 | 160.1 mV | 0.812 | 0 |
+| tt | 1e-4 | 141.5 mV | 0.800 | 0 |
+| ss_hot | 1e-3 (signoff) | 180.2 mV | 1.416 | 0 |
+| ss_hot | 1e-4 | 120.9 mV | 1.300 | 0 |
+| ff_cold | 1e-4 | 164.9 mV | 0.520 | 0 |
+| sf_cold | 1e-3 (signoff) | 139.5 mV | 1.299 | 0 |
+| sf_cold | 1e-4 | 107.5 mV | 1.165 | 0 |
+
+So the signoff run reads the split 40 to 60 mV high and the access time 5 to 10% long. At the tighter tolerance the least split at ss_hot is still 121 mV, above the 100 mV that the sense timing must keep, and every read is right. A run at reltol=1e-4 takes about twice as long, 257 s of one core at ss_hot, which is more than a pattern run may take in CI.
+
 ## Pattern and access time
 
 `benches/pattern.sp` runs the extracted array at a 10 ns cycle. The cells start from a known word in every row, set by `.ic` as if written before the run, and the output latches start at 0. The bench reads all eight words, writes each with its complement and reads all eight again, 24 cycles in all. Every word differs from every other word and from every complement (odd addresses hold the complement of the even ones, with the address written into bits 0 to 2, 5 to 7 and 10 to 12), so a second row on any address, or a wrong row, reads back as a wrong word. Every cell returns both values and is flipped by a write, and every column writes and senses both values. This does what the full sequence (write, read, write the complements, read) does, without the first eight writes. Those writes would not flip every cell in any case, because the state they overwrite is arbitrary. A DC operating point would put every latch on its metastable point, so the start state also spares the run a start that no powered array can be in.
