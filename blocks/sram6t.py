@@ -177,26 +177,17 @@ def _taps(top: kdb.Cell, at: dict) -> None:
     inset = _rule("Act_b") // 2
     route.box(top, "Activ", inset, at["ptap"], width - inset, at["ptap"] + tap)
     route.box(top, "pSD", 0, 0, width, at["psd_top"])
-    _contacts(top, inset, width - inset, at["ptap"] + enclosure)
+    route.contact_row(top, inset, width - inset, at["ptap"] + enclosure)
     route.box(top, "Metal1", 0, 0, width, at["ptap"] + tap - enclosure + endcap)
 
     # n-tap under VDD, NW.e inside the well at the side edges
     inset = _rule("NW_e")
     route.box(top, "Activ", inset, at["ntap"], width - inset, at["ntap"] + tap)
     route.box(top, "NWell", 0, at["well"], width, height)
-    _contacts(top, inset, width - inset, at["ntap"] + enclosure)
+    route.contact_row(top, inset, width - inset, at["ntap"] + enclosure)
     route.box(top, "Metal1", 0, at["ntap"] + enclosure - endcap, width, height)
 
 
-def _contacts(top: kdb.Cell, left: int, right: int, bottom: int) -> None:
-    """A row of contacts along a tap's Activ, centred."""
-    contact, enclosure = _rule("Cnt_a"), _rule("Cnt_c")
-    pitch = contact + _rule("Cnt_b")
-    count = (right - left - 2 * enclosure - contact) // pitch + 1
-    start = left + tech.snap((right - left - (count - 1) * pitch - contact) / 2)
-    for n in range(count):
-        x = start + n * pitch
-        route.box(top, "Cont", x, bottom, x + contact, bottom + contact)
 
 
 def _via1(cell: kdb.Cell, x: int, y: int) -> None:
@@ -230,26 +221,6 @@ def _supply_line(cell: kdb.Cell, x: int, edge: int, height: int) -> None:
     route.box(cell, "Metal3", x - SUPPLY_LINE // 2, 0, x + SUPPLY_LINE // 2, height)
 
 
-def _place(cell: kdb.Cell, name: str, row: dict, x: int, y: int, outward: str, head_down: bool = False) -> pcells.Device:
-    """A device with Activ's lower left corner at (x, y) and its terminal on net outward at the left.
-
-    The device is drawn in a cell of its own and placed mirrored as needed; its terminals are in
-    cell's coordinates, with outer and inner naming the left and right diffusion strips."""
-    holder = cell.layout().create_cell(f"{cell.name}_{name}")
-    device = pcells.mos(holder, name, row["kind"], row["w"], row["l"], row.get("ng", 1))
-    length = device.box("s").left + device.box("d").right
-    place = kdb.Trans(x, y)
-    if row["s"] != outward:
-        place = place * kdb.Trans(kdb.Trans.M90, length, 0)
-    if head_down:
-        place = place * kdb.Trans(kdb.Trans.M0, 0, tech.nm(row["w"]))
-    cell.insert(kdb.CellInstArray(holder.cell_index(), place))
-    device.terminals = {terminal: [(layer, shape.transformed(place)) for layer, shape in shapes]
-                        for terminal, shapes in device.terminals.items()}
-    outer, inner = sorted((device.box("s"), device.box("d")), key=lambda strip: strip.left)
-    device.terminals["outer"] = [("Metal1", outer)]
-    device.terminals["inner"] = [("Metal1", inner)]
-    return device
 
 
 def _draw_half(top: kdb.Cell, half: Half, devices: dict, at: dict, link: int) -> None:
@@ -260,9 +231,9 @@ def _draw_half(top: kdb.Cell, half: Half, devices: dict, at: dict, link: int) ->
     n_top, pu_bottom, height = at["n_top"], at["pu_bottom"], at["height"]
 
     # Devices, drains outwards
-    ax = _place(drawing, half.access, access, at["access_x"], n_top - tech.nm(access["w"]), access["d"])
-    pd = _place(drawing, half.pull_down, pull_down, at["pull_x"], n_top - tech.nm(pull_down["w"]), pull_down["d"])
-    pu = _place(drawing, half.pull_up, pull_up, at["pull_x"], pu_bottom, pull_up["d"], head_down=True)
+    ax = pcells.mos_facing(drawing, half.access, access, at["access_x"], n_top - tech.nm(access["w"]), access["d"])
+    pd = pcells.mos_facing(drawing, half.pull_down, pull_down, at["pull_x"], n_top - tech.nm(pull_down["w"]), pull_down["d"])
+    pu = pcells.mos_facing(drawing, half.pull_up, pull_up, at["pull_x"], pu_bottom, pull_up["d"], head_down=True)
 
     # Inverter gate from the pull-down's head to the pull-up's
     gate_x = pd.box("g").center().x

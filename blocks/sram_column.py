@@ -354,37 +354,8 @@ class Slot:
         return self.top if self.up else self.bottom
 
 
-def _place(cell: kdb.Cell, name: str, row: dict, x: int, y: int, outward: str, head_down: bool = False) -> pcells.Device:
-    """A device with Activ's lower left corner at (x, y) and its terminal on net outward at the left.
-
-    The device is drawn in a cell of its own and placed mirrored as needed; its terminals are in
-    cell's coordinates, with outer and inner naming the left and right diffusion strips."""
-    holder = cell.layout().create_cell(f"{cell.name}_{name}")
-    device = pcells.mos(holder, name, row["kind"], row["w"], row["l"], row.get("ng", 1))
-    length = device.box("s").left + device.box("d").right
-    place = kdb.Trans(x, y)
-    if row["s"] != outward:
-        place = place * kdb.Trans(kdb.Trans.M90, length, 0)
-    if head_down:
-        place = place * kdb.Trans(kdb.Trans.M0, 0, tech.nm(row["w"]))
-    cell.insert(kdb.CellInstArray(holder.cell_index(), place))
-    device.terminals = {terminal: [(layer, shape.transformed(place)) for layer, shape in shapes]
-                        for terminal, shapes in device.terminals.items()}
-    outer, inner = sorted((device.box("s"), device.box("d")), key=lambda strip: strip.left)
-    device.terminals["outer"] = [("Metal1", outer)]
-    device.terminals["inner"] = [("Metal1", inner)]
-    return device
 
 
-def _contacts(top: kdb.Cell, left: int, right: int, bottom: int) -> None:
-    """A row of contacts along a tap's Activ, centred."""
-    contact, enclosure = _rule("Cnt_a"), _rule("Cnt_c")
-    pitch = contact + _rule("Cnt_b")
-    count = (right - left - 2 * enclosure - contact) // pitch + 1
-    start = left + tech.snap((right - left - (count - 1) * pitch - contact) / 2)
-    for n in range(count):
-        x = start + n * pitch
-        route.box(top, "Cont", x, bottom, x + contact, bottom + contact)
 
 
 def _via(cell: kdb.Cell, name: str, x: int, y: int) -> None:
@@ -470,14 +441,14 @@ def _bands(cell: kdb.Cell, at: dict) -> None:
     for bottom, edge in ((at["ptap1"], True), (at["ptap2"], False)):
         route.box(cell, "Activ", half, bottom, WIDTH - half, bottom + tap)
         route.box(cell, "pSD", 0, bottom - psd_tap, WIDTH, 0 if edge else bottom + tap + psd_tap)
-        _contacts(cell, half, WIDTH - half, bottom + _rule("Cnt_c"))
+        route.contact_row(cell, half, WIDTH - half, bottom + _rule("Cnt_c"))
         rails["vss"].append(route.box(cell, "Metal1", 0, bottom + inset, WIDTH, 0 if edge else bottom + tap - inset))
 
     # n-taps under VDD, NW.e inside their wells at the side edges
     edge = _rule("NW_e")
     for bottom in (at["ntap1"], at["ntap2"], at["ntap3"]):
         route.box(cell, "Activ", edge, bottom, WIDTH - edge, bottom + tap)
-        _contacts(cell, edge, WIDTH - edge, bottom + _rule("Cnt_c"))
+        route.contact_row(cell, edge, WIDTH - edge, bottom + _rule("Cnt_c"))
         low = -HEIGHT if bottom == at["ntap3"] else bottom + inset
         rails["vdd"].append(route.box(cell, "Metal1", 0, low, WIDTH, bottom + tap - inset))
     for bottom, top in (at["well1"], at["well2"], at["well3"]):
@@ -713,7 +684,7 @@ def draw(top: kdb.Cell, devices: dict = DEVICES) -> kdb.Box:
             for name, left in group:
                 width = at["size"][name]
                 y = row["top"] - width if heads == "up" else row["bottom"]
-                device = _place(top, name, devices[name], at["x"][name], y, left, head_down=heads == "down")
+                device = pcells.mos_facing(top, name, devices[name], at["x"][name], y, left, head_down=heads == "down")
                 slots[name] = Slot(device, left, _right(devices[name], left), y, y + width, heads == "up")
 
     _bands(top, at)

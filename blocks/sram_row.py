@@ -412,14 +412,6 @@ def _rise(cell: kdb.Cell, metal: str, x: int, y0: int, y1: int, width: int = TRA
     return route.box(cell, metal, x - width // 2, min(y0, y1) - end, x + width - width // 2, max(y0, y1) + end)
 
 
-def _contacts(cell: kdb.Cell, left: int, right: int, bottom: int) -> None:
-    contact, enclosure = _rule("Cnt_a"), _rule("Cnt_c")
-    pitch = contact + _rule("Cnt_b")
-    count = (right - left - 2 * enclosure - contact) // pitch + 1
-    start = left + tech.snap((right - left - (count - 1) * pitch - contact) / 2)
-    for n in range(count):
-        x = start + n * pitch
-        route.box(cell, "Cont", x, bottom, x + contact, bottom + contact)
 
 
 def draw_band(cell: kdb.Cell, at: dict, left: int, right: int) -> None:
@@ -428,13 +420,13 @@ def draw_band(cell: kdb.Cell, at: dict, left: int, right: int) -> None:
     inset = _rule("Act_b") // 2
     route.box(cell, "Activ", left + inset, at["ptap"], right - inset, at["ptap"] + tap)
     route.box(cell, "pSD", left, 0, right, at["psd_top"])
-    _contacts(cell, left + inset, right - inset, at["ptap"] + _rule("Cnt_c"))
+    route.contact_row(cell, left + inset, right - inset, at["ptap"] + _rule("Cnt_c"))
     route.box(cell, "Metal1", left, 0, right, at["vss_top"])
 
     inset = _rule("NW_e")
     route.box(cell, "Activ", left + inset, at["ntap"], right - inset, at["ntap"] + tap)
     route.box(cell, "NWell", left, at["well"], right, height)
-    _contacts(cell, left + inset, right - inset, at["ntap"] + _rule("Cnt_c"))
+    route.contact_row(cell, left + inset, right - inset, at["ntap"] + _rule("Cnt_c"))
     route.box(cell, "Metal1", left, at["vdd_bottom"], right, height)
 
 

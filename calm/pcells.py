@@ -123,3 +123,26 @@ def tap(cell: kdb.Cell, name: str, kind: str, w: float, l: float, x: int = 0, y:
     device = Device(name, kind, instance)
     device.terminals["t"] = [("Metal1", b) for b in _boxes(instance, "Metal1")]
     return device
+
+
+def mos_facing(cell: kdb.Cell, name: str, row: dict, x: int, y: int, outward: str, head_down: bool = False) -> Device:
+    """A device of a table row with Activ's lower left corner at (x, y) and its terminal on net outward
+    at the left, its gate head turned down if asked.
+
+    The device is drawn in a cell of its own and placed mirrored as needed; its terminals are in
+    cell's coordinates, with outer and inner naming the left and right diffusion strips."""
+    holder = cell.layout().create_cell(f"{cell.name}_{name}")
+    device = mos(holder, name, row["kind"], row["w"], row["l"], row.get("ng", 1))
+    length = device.box("s").left + device.box("d").right
+    place = kdb.Trans(x, y)
+    if row["s"] != outward:
+        place = place * kdb.Trans(kdb.Trans.M90, length, 0)
+    if head_down:
+        place = place * kdb.Trans(kdb.Trans.M0, 0, tech.nm(row["w"]))
+    cell.insert(kdb.CellInstArray(holder.cell_index(), place))
+    device.terminals = {terminal: [(layer, shape.transformed(place)) for layer, shape in shapes]
+                        for terminal, shapes in device.terminals.items()}
+    outer, inner = sorted((device.box("s"), device.box("d")), key=lambda strip: strip.left)
+    device.terminals["outer"] = [("Metal1", outer)]
+    device.terminals["inner"] = [("Metal1", inner)]
+    return device

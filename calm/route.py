@@ -33,6 +33,17 @@ def via_stack(cell: kdb.Cell, x: int, y: int, bottom: str, top: str, pads: bool 
     return drawn
 
 
+def contact_row(cell: kdb.Cell, left: int, right: int, bottom: int) -> None:
+    """A row of contacts along a tap's Activ from left to right, centred, their bottoms at y = bottom."""
+    contact, enclosure = tech.nm(tech.rule("Cnt_a")), tech.nm(tech.rule("Cnt_c"))
+    pitch = contact + tech.nm(tech.rule("Cnt_b"))
+    count = (right - left - 2 * enclosure - contact) // pitch + 1
+    start = left + tech.snap((right - left - (count - 1) * pitch - contact) / 2)
+    for n in range(count):
+        x = start + n * pitch
+        box(cell, "Cont", x, bottom, x + contact, bottom + contact)
+
+
 def label(cell: kdb.Cell, metal: str, text: str, x: int, y: int) -> None:
     """A net label on a metal, of the text purpose that the kit's LVS reads."""
     cell.shapes(layer_index(cell.layout(), metal, "text")).insert(kdb.Text(text, x, y))

@@ -4,9 +4,8 @@ import klayout.db as kdb
 import pytest
 
 from blocks import common, sram, sram6t, sram_column, sram_row
-from calm import route
+from conftest import labels_on_metal
 
-METALS = ("Metal1", "Metal2", "Metal3", "Metal4")
 
 
 @pytest.fixture(scope="module")
@@ -21,18 +20,6 @@ def netlist(tmp_path_factory, request):
 def drawn():
     return sram.layout()
 
-
-def top_labels(top):
-    """{text: [metal]} for each label of the top cell that sits on a shape of its own metal."""
-    layout = top.layout()
-    found = {}
-    for metal in METALS:
-        shapes = kdb.Region(top.begin_shapes_rec(route.layer_index(layout, metal))).merged()
-        for text in top.shapes(route.layer_index(layout, metal, "text")).each():
-            point = text.text.trans.disp
-            if shapes.interacting(kdb.Region(kdb.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))).count():
-                found.setdefault(text.text.string, []).append(metal)
-    return found
 
 
 def test_ports_in_order(netlist):
@@ -57,7 +44,7 @@ def test_rows_take_their_own_address():
 
 def test_every_port_and_probe_labelled_on_metal(drawn):
     _, top = drawn
-    labels = top_labels(top)
+    labels = labels_on_metal(top)
     for name in sram.PORTS + sram.LABELLED:
         assert name in labels, name
     for row in range(sram.ROWS):

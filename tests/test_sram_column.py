@@ -6,10 +6,9 @@ import pytest
 
 from blocks import common, sram_column
 from calm import pcells, route, tech
-from conftest import instances, region
+from conftest import instances, labels_on_metal, region
 
 WIDTH, HEIGHT = sram_column.WIDTH, sram_column.HEIGHT
-METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
 
 
 @pytest.fixture(scope="module")
@@ -31,18 +30,6 @@ def drawn():
 def tile():
     return sram_column.tile_layout()
 
-
-def labels_on_metal(top):
-    """Each label of the top cell that sits on a shape of its own metal, with its metal."""
-    layout = top.layout()
-    found = {}
-    for metal in METALS:
-        shapes = kdb.Region(top.begin_shapes_rec(route.layer_index(layout, metal))).merged()
-        for text in top.shapes(route.layer_index(layout, metal, "text")).each():
-            point = text.text.trans.disp
-            if shapes.interacting(kdb.Region(kdb.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))).count():
-                found.setdefault(text.text.string, []).append(metal)
-    return found
 
 
 def edge_shapes(top, metal, y):

@@ -6,9 +6,8 @@ import pytest
 
 from blocks import common, sram6t, sram_row
 from calm import pcells, route, tech
-from conftest import instances
+from conftest import instances, labels_on_metal
 
-METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
 HEIGHT = 4315
 
 
@@ -39,17 +38,6 @@ def tile():
 def region(top, name, purpose="drawing"):
     return kdb.Region(top.begin_shapes_rec(route.layer_index(top.layout(), name, purpose))).merged()
 
-
-def labels_on_metal(top):
-    """Each label of the top cell that sits on a shape of its own metal, with its metal."""
-    found = {}
-    for metal in METALS:
-        shapes = region(top, metal)
-        for text in top.shapes(route.layer_index(top.layout(), metal, "text")).each():
-            point = text.text.trans.disp
-            if shapes.interacting(kdb.Region(kdb.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))).count():
-                found.setdefault(text.text.string, []).append(metal)
-    return found
 
 
 def covers(top, name, box):
