@@ -170,3 +170,12 @@ def test_every_cell_is_flipped_by_a_write():
 
 def test_committed_deck_is_the_generated_one():
     assert sequence.DECK.read_text() == sequence.deck()
+
+
+@pytest.mark.parametrize("level, errors", [(0.61, 0), (0.59, 1)])
+def test_read_just_past_half_the_supply(level, errors):
+    # q0 of the first read (value 1) settles 10 mV above or below vdd/2
+    found = waves()
+    time = found["time"]
+    found["v(q0)"] = np.where((time > 15.8e-9) & (time < 25e-9), level, found["v(q0)"])
+    assert judge(found)["errors"] == errors

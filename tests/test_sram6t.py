@@ -5,7 +5,7 @@ import klayout.db as kdb
 import pytest
 
 from blocks import common, sram6t
-from calm import pcells, route, tech
+from calm import pcells, tech
 from conftest import instances, labels_on_metal
 
 

@@ -5,7 +5,7 @@ import klayout.db as kdb
 import pytest
 
 from blocks import common, sram_column
-from calm import pcells, route, tech
+from calm import pcells, tech
 from conftest import instances, labels_on_metal, region
 
 WIDTH, HEIGHT = sram_column.WIDTH, sram_column.HEIGHT

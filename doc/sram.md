@@ -6,7 +6,7 @@ The trim-code SRAM holds one 16-bit code for each cell of the floating-gate arra
 
 The array is 16 columns by 8 rows of sram6t, with odd rows mirrored top to bottom and odd columns side to side, so the rails, wells and bit lines of neighbours merge. The row drivers (`sram_row`, 12.7 um wide) sit to the left of each row at the bitcell's 4.315 um pitch, and the column periphery (`sram_column`, 28 um tall) sits under each column at its 4.08 um pitch. The control block (`sram_control`) fills the corner below the row drivers. Seven vertical Metal2 lines carry the clock and the true and complement address from the control block up through the row drivers, and three Metal4 tracks carry the precharge, write enable and sense enable along the column periphery. VDD and VSS run on the bitcells' Metal1 rails and Metal3 lines and meet two Metal4 buses under the periphery.
 
-The layout is 6271.7 um2 (the signoff figure sram.area_um2), of which the array is 65.28 um x 34.52 um. LVS sees it as one flat cell of 1338 devices and 39 ports.
+The layout is 6271.7 um2 (sram.area_um2 in the signoff run of `make test` on commit 5b1ae43), of which the array is 65.28 um x 34.52 um. In that run LVS saw it as one flat cell of 1338 devices and 39 ports.
 
 | port | direction | use |
 |---|---|---|
@@ -60,7 +60,7 @@ So the signoff run reads the split 40 to 60 mV high and the access time 5 to 10%
 
 `calm.checks.pattern` compares each read, 0.5 ns before the next rising edge, with the word the pattern stored, and prints pattern.errors (bits read wrong), pattern.access_ns (the latest Q crossing of vdd/2 after its rising edge, over every read) and pattern.split_mv. Every Q carries 10 fF. The deck is written by `python -m calm.pattern` from the same pattern that the check reads, and a test holds the committed deck to it.
 
-The bench uses KLU, which took a quarter off the run, and Gear integration, because trapezoidal integration rang on Q and stopped with too small a timestep at sf_cold. Looser tolerances were tried on an earlier 32-cycle form of the pattern with trapezoidal integration and dropped: reltol=3e-3 read 5 bits wrong at tt and chgtol=1e-13 read 87 bits wrong, where the default tolerances read none wrong. One run at tt on the extracted array took 144 s of one core (ngspice pinned to one core of this machine, on the deck of commit 5b1ae43), within the 2.5 minutes that a run may take, and the bench's time-out is 5 minutes.
+The bench uses KLU, which took a quarter off a run at tt (175 s against 230 s of one core, ngspice by hand on the extracted deck of an earlier 32-cycle form), and Gear integration, because trapezoidal integration rang on Q and stopped with too small a timestep at sf_cold. Looser tolerances were tried on an earlier 32-cycle form of the pattern with trapezoidal integration and dropped: reltol=3e-3 read 5 bits wrong at tt and chgtol=1e-13 read 87 bits wrong, where the default tolerances read none wrong. One run at tt on the extracted array took 144 s of one core (ngspice pinned to one core of this machine, on the deck of commit 5b1ae43), within the 2.5 minutes that a run may take, and the bench's time-out is 5 minutes.
 
 ### Access time by hand
 
@@ -90,7 +90,7 @@ The bit line falls within 20% of I_read / C_BL. For the access time the hand add
 
 ## Standby
 
-`benches/standby.sp` holds a checkerboard in the cells, set by `.ic`, with CLK low and every input at 0 V, and prints the supply current (standby.current_ua, a stretch row). It is set by leakage, and it is largest at fs_hot, 0.74 uA against the 1.0 uA stretch limit.
+`benches/standby.sp` holds a checkerboard in the cells, set by `.ic`, with CLK low and every input at 0 V, and prints the supply current (standby.current_ua, a stretch row). It is set by leakage, and in the signoff run of `make test` on commit 5b1ae43 it is largest at fs_hot, 0.74 uA against the 1.0 uA stretch limit.
 
 ## sram6t
 
