@@ -92,7 +92,7 @@ MIN_FINGER = 300
 
 
 def address_lines(row: int) -> dict:
-    """The address line on each NAND input of a row: true where the row's address bit is 1, as in sram.py."""
+    """The address line on each NAND input of a row: true where the row's address bit is 1."""
     return {f"x{n}": f"at{n}" if row >> n & 1 else f"ac{n}" for n in range(ADDRESS)}
 
 

@@ -7,7 +7,6 @@ from blocks import common, sram, sram6t, sram_column, sram_row
 from conftest import labels_on_metal
 
 
-
 @pytest.fixture(scope="module")
 def netlist(tmp_path_factory, request):
     folder = tmp_path_factory.mktemp("build")
@@ -19,7 +18,6 @@ def netlist(tmp_path_factory, request):
 @pytest.fixture(scope="module")
 def drawn():
     return sram.layout()
-
 
 
 def test_ports_in_order(netlist):

@@ -9,7 +9,6 @@ from calm import pcells, tech
 from conftest import instances, labels_on_metal
 
 
-
 @pytest.fixture(scope="module")
 def netlists(tmp_path_factory, request):
     folder = tmp_path_factory.mktemp("build")
@@ -28,7 +27,6 @@ def drawn():
 @pytest.fixture(scope="module")
 def tile():
     return sram6t.tile_layout()
-
 
 
 def test_netlist_follows_the_device_table(netlists):

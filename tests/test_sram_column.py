@@ -31,7 +31,6 @@ def tile():
     return sram_column.tile_layout()
 
 
-
 def edge_shapes(top, metal, y):
     """The boxes of a metal along a 10 nm band at height y, in the slice frame."""
     band = kdb.Region(kdb.Box(0, y - 10, WIDTH, y)) if y == 0 else kdb.Region(kdb.Box(0, y, WIDTH, y + 10))

@@ -6,7 +6,7 @@ import pytest
 
 from blocks import common, sram6t, sram_row
 from calm import pcells, route, tech
-from conftest import instances, labels_on_metal
+from conftest import instances, labels_on_metal, region
 
 HEIGHT = 4315
 
@@ -33,11 +33,6 @@ def control():
 @pytest.fixture(scope="module")
 def tile():
     return sram_row.tile_layout()
-
-
-def region(top, name, purpose="drawing"):
-    return kdb.Region(top.begin_shapes_rec(route.layer_index(top.layout(), name, purpose))).merged()
-
 
 
 def covers(top, name, box):
