@@ -2,8 +2,8 @@
 
 PYTHON := .venv/bin/python
 CONFIG := signoff/fgtrim.toml
-BLOCKS := fgcell programmer fgtrim sram6t sram_column sram_row sram
-LAYOUTS := fgcell programmer fgtrim sram6t sram6t_tile2x2 sram
+BLOCKS := fgcell programmer fgtrim sram6t sram_column sram_row sram fgarray fgserial
+LAYOUTS := fgcell programmer fgtrim sram6t sram6t_tile2x2 sram fgsel fgarray fgcolsel fgserial
 
 .PHONY: all test views checks antenna signoff schematic numerics datasheet pytest clean
 
@@ -26,7 +26,7 @@ checks: views
 
 # The kit's antenna deck on every block that holds the floating gate, which can take no diode
 antenna: views
-	for block in fgcell fgtrim; do \
+	for block in fgcell fgtrim fgarray fgserial; do \
 	    $${PYTHON_EXE:-$(PYTHON)} $$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py \
 	        --path=build/gds/$$block.gds --antenna_only --run_dir=build/antenna/$$block > build/antenna-$$block.txt \
 	        || { tail -n 20 build/antenna-$$block.txt; exit 1; }; \
@@ -43,12 +43,16 @@ signoff: views
 	$(PYTHON) -m calm.checks.design $(CONFIG) build/signoff/fgtrim signoff/pending
 	signoff run signoff/sram.toml -v | tee build/signoff-sram.txt
 	tail -n 1 build/signoff-sram.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
+	signoff run signoff/fgarray.toml -v | tee build/signoff-fgarray.txt
+	tail -n 1 build/signoff-fgarray.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
+	$(PYTHON) -m calm.checks.design signoff/fgarray.toml build/signoff/fgarray signoff/pending
 
-# Every locked row on the schematics, before extraction. The SRAM pattern runs at tt alone here
-# and at its other corners in the study.
+# Every locked row on the schematics, before extraction. The SRAM pattern and the array benches run
+# at tt alone here and at their other corners in the study.
 schematic: signoff
 	$(PYTHON) -m calm.checks.schematic $(CONFIG) signoff/fgtrim.limits.toml signoff/pending
 	$(PYTHON) -m calm.checks.schematic signoff/sram.toml signoff/sram.limits.toml signoff/pending pattern=tt
+	$(PYTHON) -m calm.checks.schematic signoff/fgarray.toml signoff/fgarray.limits.toml signoff/pending serial=tt parallel=tt
 
 # Halving the largest step and changing the integrator at tt must leave the programming figures
 numerics: schematic
@@ -57,6 +61,7 @@ numerics: schematic
 datasheet: signoff
 	$(PYTHON) -m calm.datasheet $(CONFIG) build/signoff/fgtrim/spec/values.csv doc/fgtrim.md
 	$(PYTHON) -m calm.datasheet signoff/sram.toml build/signoff/sram/spec/values.csv doc/sram.md
+	$(PYTHON) -m calm.datasheet signoff/fgarray.toml build/signoff/fgarray/spec/values.csv doc/fgarray.md
 
 clean:
 	rm -rf build

@@ -60,6 +60,13 @@ def new_layout(name: str) -> tuple:
     return layout, layout.create_cell(name)
 
 
+def layout_of(name: str, draw) -> tuple:
+    """A new layout whose top cell, named name, the draw function fills."""
+    layout, top = new_layout(name)
+    draw(top)
+    return layout, top
+
+
 def write_gds(layout: kdb.Layout, name: str) -> Path:
     path = BUILD / "gds" / f"{name}.gds"
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -70,3 +70,11 @@ def build(top: kdb.Cell, regions: list, tracks: list, placers: dict) -> tuple:
         side = rings[region].box("t", 1)
         channel.drop(net, side.left + 400, side.center().y)
     return channel, frontend
+
+
+def draw_table(top: kdb.Cell, devices: dict, regions: list, tracks: list) -> dict:
+    """A block whose devices all stand alone: each row of the table placed, ringed and dropped to its
+    track. Returns the Metal3 tracks by net."""
+    placers = {name: single(name, row) for name, row in devices.items()}
+    channel, _ = build(top, regions, tracks, placers)
+    return channel.finish()

@@ -178,8 +178,8 @@ Third review of the plan
 ------------------------
 
 A third review worked cases by hand on the plan as extended for the run-mode repair and for
-release 2. Findings 1, 5 and 6 concern the trim block, and finding 4 the time that CI takes. Findings
-2 and 3 concern the arrays and are recorded with them.
+release 2. Findings 1, 5 and 6 concern the trim block, finding 4 the time that CI takes, and findings
+2 and 3 the arrays. Finding 3 is recorded with the parallel array.
 
 .. list-table::
    :header-rows: 1
@@ -201,6 +201,19 @@ release 2. Findings 1, 5 and 6 concern the trim block, and finding 4 the time th
        under the diode was first driven from VDD; it ran as a follower and moved the stored VCG by
        0.575 mV at tt (``signoff sim signoff/fgtrim.toml run`` during this change), which the VX
        stage took to 0.0015 mV.
+   * - 2
+     - No state of an unselected array cell met both bounds. VS tied to a drain at 0 V with VX at
+       4.8 V turns M1 fully on, so FG - VD reaches 4.0 to 6.3 V, and the cell's own loop at the run
+       I1 injects 3 to 11 mV a millisecond. fgserial's row-mates sat on open column lines.
+     - serious
+     - Selection by row and column, a drain switch in each cell, and every cell that is not
+       selected held with its drain and VS on VH (3.0 V), so Vsd is zero and M1 holds VCG at VX.
+     - ``blocks/fgarray.py`` and ``tests/test_fgarray.py`` (which switch each select closes);
+       serial.disturb_mv and serial.fg_stress_v of ``benches/serial.sp``, and the open_select
+       fault. The serial bench does not yet run through in ngspice (``doc/fgarray.md``, Status),
+       so these rows stand on the open-item list. In the runs that completed (ss_hot extracted,
+       tt and ss_hot on the schematic), disturb was at most 0.032 mV and the stress at most
+       3.30 V.
    * - 4
      - Release 2 could not fit the 60-minute CI on 2 cores: the pattern runs with their fault, the
        array benches with mismatch twins and the schematic proofs at every corner came to about 135

@@ -11,3 +11,20 @@ vsense d line 0
 binj fg line i = {inj_iref} * (sqrt(min(max(i(vsense), -1), 1)^2 + 1e-24) / {inj_isref})^{inj_alpha}
 + * exp((min(v(s) - v(d), 10) - {inj_vref}) / {inj_vinj})
 .ends fginj
+
+* The same fit for a cell whose drain cannot be cut, as in the array, where every drain sits
+* behind its select switches. A replica of mfg (w, l as drawn) sees copies of the cell's FG, source,
+* drain and well voltages and gives Is. The replica takes no current from the cell's nodes, and on
+* a mismatch sample it draws its own mismatch, not that of the cell's mfg.
+.subckt fginj_replica fg s d b w=0.5u l=2u inj_iref=50e-12 inj_isref=1e-6 inj_vref=4.2 inj_alpha=0.9 inj_vinj=0.2
+egate rg 0 fg 0 1
+esource rs 0 s 0 1
+edrain rd 0 d 0 1
+ewell rb 0 b 0 1
+vsense rdx rd 0
+xreplica rdx rg rs rb sg13_hv_pmos w={w} l={l} ng=1 m=1
+* vinj reads the injected current
+binj fg dinj i = {inj_iref} * (sqrt(min(max(i(vsense), -1), 1)^2 + 1e-24) / {inj_isref})^{inj_alpha}
++ * exp((min(v(s) - v(d), 10) - {inj_vref}) / {inj_vinj})
+vinj dinj d 0
+.ends fginj_replica

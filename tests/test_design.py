@@ -68,17 +68,24 @@ def test_garbled_values_fail(text):
         design.values(text)
 
 
+def test_missing_figure_on_the_pending_list_is_open():
+    text = "\n".join(line for line in VALUES.splitlines() if not line.startswith("supply_hold"))
+    lines, result = verdict(text, ["design:fgtrim:supply_hold*"])
+    assert result == "OPEN" and "open supply_hold: no value in the run [design:fgtrim:supply_hold*]" in lines
+
+
 def test_config_without_a_row_fails():
     with pytest.raises(design.DesignError, match="no row"):
         design.limits({"spec": [{"name": "read_lo", "min": 0.3}]})
 
 
-def folder(tmp_path, report):
-    (tmp_path / "spec").mkdir()
-    shutil.copy(CASES / "values.csv", tmp_path / "spec" / "values.csv")
-    (tmp_path / "report.json").write_text(report)
+def folder(tmp_path, report, block="fgtrim"):
+    run = tmp_path / block
+    (run / "spec").mkdir(parents=True)
+    shutil.copy(CASES / "values.csv", run / "spec" / "values.csv")
+    (run / "report.json").write_text(report)
     (tmp_path / "pending").write_text("unbuilt:sram:cell   not built\n")
-    return [str(CASES / "config.toml"), str(tmp_path), str(tmp_path / "pending")]
+    return [str(CASES / "config.toml"), str(run), str(tmp_path / "pending")]
 
 
 def test_command_line(tmp_path):
@@ -88,6 +95,19 @@ def test_command_line(tmp_path):
 @pytest.mark.parametrize("report", ["{not json", json.dumps({"checks": {}})])
 def test_garbled_or_partial_report_fails(tmp_path, report):
     assert design.main(folder(tmp_path, report)) == 1
+
+
+def test_unknown_block_fails(tmp_path):
+    assert design.main(folder(tmp_path, json.dumps({"checks": {"spec": {}}}), block="nokit")) == 1
+
+
+def test_array_rows_judged_alone():
+    rows = design.BLOCKS["fgarray"]
+    bounds = design.limits({"spec": [{"name": "fg_stress", "max": 3.6}]}, rows)
+    text = "row,where,value\nfg_stress,tt,3.2\nfg_stress,ss_hot,3.61\nread_lo,tt,0.1\n"
+    lines, result = design.judge(bounds, design.values(text, rows), set(), rows)
+    assert result == "FAIL" and lines == ["fail fg_stress: 3.61 (at most 3.6) at ss_hot"]
+    assert design.judge(bounds, design.values(text, rows), {"design:fgarray:fg_stress*"}, rows)[1] == "OPEN"
 
 
 def test_missing_report_fails(tmp_path):

@@ -1,9 +1,10 @@
 import re
+import tomllib
 from pathlib import Path
 
 import pytest
 
-from blocks import common, fgcell, fgtrim
+from blocks import common, fgarray, fgcell, fgserial, fgtrim
 from calm import pcells, route
 from calm.checks import floating
 
@@ -32,6 +33,9 @@ def build(tmp_path_factory, drawn, trim):
         common.write_gds(drawn[0], fgcell.NAME)
         common.write_netlist(fgtrim.schematic(), "blocks/fgtrim.py")
         common.write_gds(trim[0], fgtrim.NAME)
+        for block in (fgarray, fgserial):
+            common.write_netlist(block.schematic(), f"blocks/{block.NAME}.py")
+            common.write_gds(block.layout()[0], block.NAME)
     finally:
         common.BUILD = saved
     return folder
@@ -62,8 +66,9 @@ def test_bad_rule_file_fails(capsys, build, rules):
 
 
 def test_missing_views_fail(capsys, tmp_path):
+    nets = len(tomllib.loads(RULES.read_text())["net"])
     code, lines = run(capsys, RULES, tmp_path)
-    assert code == 1 and lines[-1] == "floating: FAIL (4 findings)"
+    assert nets == 18 and code == 1 and lines[-1] == f"floating: FAIL ({2 * nets} findings)"
 
 
 def add_diffusion_contact(cell):

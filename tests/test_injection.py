@@ -1,4 +1,5 @@
 import math
+import os
 import re
 import shutil
 import subprocess
@@ -7,6 +8,8 @@ from pathlib import Path
 import tomllib
 
 import pytest
+
+from calm import tech
 
 ROOT = Path(__file__).parents[1]
 MODEL = ROOT / "models" / "fg_injection.spice"
@@ -87,3 +90,51 @@ def test_fg_capacitor_discharges_then_holds(tmp_path):
     values = simulate(tmp_path, sources, analysis)
     assert values["drop"] == pytest.approx(50e-12 * 1e-3 / 1e-12, rel=0.02, abs=0)
     assert abs(values["hold"]) < 1e-6
+
+
+# Replica of mfg, as the array benches use it, against the cut drain of a real one, with the drain
+# line at 0 V as in programming
+def replica_deck(vfg: float, vsd: float) -> str:
+    models = tech.kit_root() / "libs.tech" / "ngspice" / "models"
+    return f"""Injection through the replica against the cut drain
+.lib {models}/cornerMOShv.lib mos_tt
+.include "{MODEL}"
+.options reltol=1e-6 abstol=1e-18 vntol=1e-9
+vline line 0 0
+vs s 0 {vsd}
+vw w 0 4.8
+vfg fghold 0 {vfg}
+vcut fg fghold 0
+vrep fgrep fghold 0
+xmfg d fg s w sg13_hv_pmos w=0.5u l=2u ng=1 m=1
+xinj fg s d line fginj
+xreplica fgrep s line w fginj_replica
+.control
+set numdgt=12
+op
+let source = i(v.xinj.vsense)
+let cut = -i(vcut)
+let replica = -i(vrep)
+print source cut replica
+quit
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("vfg, vsd", [(2.45, 4.2), (2.3, 4.0), (2.0, 3.6)])
+def test_replica_matches_the_cut_drain(tmp_path, vfg, vsd):
+    assert shutil.which("ngspice"), "ngspice is not on the PATH"
+    (tmp_path / ".spiceinit").write_text((tech.kit_root() / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+                                         + "\nset num_threads=1\n")
+    (tmp_path / "deck.sp").write_text(replica_deck(vfg, vsd))
+    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, env=environment, capture_output=True,
+                         text=True, timeout=120)
+    assert run.returncode == 0, run.stdout + run.stderr
+    values = {key: float(value) for key, value in re.findall(r"^(\w+)\s*=\s*(\S+)", run.stdout, re.MULTILINE)}
+    # a source current in the programming range, and the same injected current both ways
+    assert 1e-8 < values["source"] < 1e-5
+    assert values["cut"] > 0
+    assert values["replica"] == pytest.approx(values["cut"], rel=0.01, abs=0)
+    assert values["replica"] != pytest.approx(2 * values["cut"], rel=0.25, abs=0)

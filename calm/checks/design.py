@@ -1,6 +1,8 @@
-"""The project's own checks on design figures of fgtrim, from a signoff run, against the open-item list.
+"""The project's own checks on design figures, from a signoff run, against the open-item list.
 
-Usage: python -m calm.checks.design CONFIG REPORT_FOLDER PENDING"""
+Usage: python -m calm.checks.design CONFIG REPORT_FOLDER PENDING
+
+The report folder's name (build/signoff/fgtrim) names the block and so its design rows."""
 
 import csv
 import io
@@ -9,42 +11,48 @@ import sys
 import tomllib
 from pathlib import Path
 
-# Stretch row of the configuration, and the open item that stands for it while it is unmet
-ROWS = {
-    "read_lo": "design:fgtrim:read_lo*",
-    "fg_stress": "design:fgtrim:fg_stress*",
-    "start_shift": "design:fgtrim:start_charge*",
-    "exit_shift": "design:fgtrim:exit_shift*",
-    "supply_hold": "design:fgtrim:supply_hold*",
+# Stretch rows of each configuration, and the open item that stands for each while it is unmet
+BLOCKS = {
+    "fgtrim": {
+        "read_lo": "design:fgtrim:read_lo*",
+        "fg_stress": "design:fgtrim:fg_stress*",
+        "start_shift": "design:fgtrim:start_charge*",
+        "exit_shift": "design:fgtrim:exit_shift*",
+        "supply_hold": "design:fgtrim:supply_hold*",
+    },
+    "fgarray": {
+        "fg_stress": "design:fgarray:fg_stress*",
+    },
 }
+ROWS = BLOCKS["fgtrim"]
 
 
 class DesignError(RuntimeError):
     pass
 
 
-def limits(config: dict) -> dict:
+def limits(config: dict, rows: dict = ROWS) -> dict:
     """(min or max, bound) of each design row, from the configuration's own [[spec]] rows."""
     found = {}
     for row in config.get("spec", []):
-        if row.get("name") in ROWS:
+        if row.get("name") in rows:
             bounds = [(side, row[side]) for side in ("min", "max") if side in row]
             if len(bounds) != 1:
                 raise DesignError(f"row {row['name']} needs exactly one of min and max")
             found[row["name"]] = bounds[0]
-    if missing := sorted(set(ROWS) - set(found)):
+    if missing := sorted(set(rows) - set(found)):
         raise DesignError(f"the configuration has no row {', '.join(missing)}")
     return found
 
 
-def values(text: str) -> dict:
+def values(text: str, rows: dict = ROWS) -> dict:
     """Every value of each design row, as (where, value), from signoff's values.csv."""
-    rows = list(csv.DictReader(io.StringIO(text)))
-    if not rows or not {"row", "where", "value"} <= set(rows[0]):
+    lines = list(csv.DictReader(io.StringIO(text)))
+    if not lines or not {"row", "where", "value"} <= set(lines[0]):
         raise DesignError("values.csv has no row, where and value columns")
     found = {}
-    for row in rows:
-        if row["row"] in ROWS:
+    for row in lines:
+        if row["row"] in rows:
             try:
                 found.setdefault(row["row"], []).append((row["where"], float(row["value"])))
             except ValueError:
@@ -61,14 +69,18 @@ def pending_keys(text: str) -> set:
     return {line.split()[0] for line in text.splitlines() if line.strip() and not line.startswith("#")}
 
 
-def judge(bounds: dict, measured: dict, pending: set) -> tuple:
+def judge(bounds: dict, measured: dict, pending: set, rows: dict = ROWS) -> tuple:
     """Lines for each row, and the verdict: PASS, OPEN (every miss is pending) or FAIL."""
     lines, failed, opened = [], False, False
-    for name, key in ROWS.items():
+    for name, key in rows.items():
         side, bound = bounds[name]
         if not measured.get(name):
-            lines.append(f"fail {name}: no value in the run")
-            failed = True
+            if key in pending:
+                lines.append(f"open {name}: no value in the run [{key}]")
+                opened = True
+            else:
+                lines.append(f"fail {name}: no value in the run")
+                failed = True
             continue
         where, value = worst(side, measured[name])
         met = value >= bound if side == "min" else value <= bound
@@ -97,9 +109,12 @@ def main(argv=None) -> int:
         report = json.loads((folder / "report.json").read_text())
         if "spec" not in report.get("checks", {}):
             raise DesignError("report.json has no spec check: the run did not simulate the benches")
-        bounds = limits(tomllib.loads(config.read_text()))
-        lines, verdict = judge(bounds, values((folder / "spec" / "values.csv").read_text()),
-                               pending_keys(pending.read_text()))
+        if folder.name not in BLOCKS:
+            raise DesignError(f"no design rows for a block named {folder.name}")
+        rows = BLOCKS[folder.name]
+        bounds = limits(tomllib.loads(config.read_text()), rows)
+        lines, verdict = judge(bounds, values((folder / "spec" / "values.csv").read_text(), rows),
+                               pending_keys(pending.read_text()), rows)
     except (OSError, ValueError, KeyError, DesignError) as error:
         print(f"design: cannot check: {error}")
         print("design: FAIL")
