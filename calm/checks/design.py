@@ -74,17 +74,12 @@ def judge(bounds: dict, measured: dict, pending: set, rows: dict = ROWS) -> tupl
     lines, failed, opened = [], False, False
     for name, key in rows.items():
         side, bound = bounds[name]
-        if not measured.get(name):
-            if key in pending:
-                lines.append(f"open {name}: no value in the run [{key}]")
-                opened = True
-            else:
-                lines.append(f"fail {name}: no value in the run")
-                failed = True
-            continue
-        where, value = worst(side, measured[name])
-        met = value >= bound if side == "min" else value <= bound
-        text = f"{name}: {value:g} ({'at least' if side == 'min' else 'at most'} {bound:g}) at {where}"
+        if measured.get(name):
+            where, value = worst(side, measured[name])
+            met = value >= bound if side == "min" else value <= bound
+            text = f"{name}: {value:g} ({'at least' if side == 'min' else 'at most'} {bound:g}) at {where}"
+        else:
+            met, text = False, f"{name}: no value in the run"
         if met and key in pending:
             lines.append(f"fail {text}; nothing fails under {key}: remove the row")
             failed = True

@@ -64,7 +64,7 @@ Tracing the Newton passes of the PSP devices during a failing run showed the cau
 
 Backward Euler (gear, maxord=1) takes small enough steps at these events that Newton rarely fails, and it completed every run we tried, but it took 24 minutes of one core for the tt run above while other runs shared the machine. These did not help: tighter or looser tolerances (reltol, abstol, vntol, trtol), more iterations a step (ngspice already allows 100 there), the KLU solver, the trapezoidal rule, shunt resistors or capacitors on every node, a larger capacitor on IREF, slower edges, wider switches, the MIM capacitor without its series resistance and clipping the injection model's inputs.
 
-The ways on are a fix of the retry in ngspice's transient loop, which we will take upstream, or a change of the programmer's mirror at `oo` (for example about 1 pF from `oo` to VDD, which would slow the mirror's turn-on and turn-off by well under a microsecond) so that Newton cannot run away there. The programmer is part of the signed-off trim block, so that change needs the trim block signed off again, and it was not tried here.
+The ways on are a fix of the retry in ngspice's transient loop, which belongs upstream, or a change of the programmer's mirror at `oo` (for example about 1 pF from `oo` to VDD, which would slow the mirror's turn-on and turn-off by well under a microsecond) so that Newton cannot run away there. The programmer is part of the signed-off trim block, so that change needs the trim block signed off again, and it was not tried here.
 
 ### By hand
 
