@@ -5,7 +5,7 @@ CONFIG := signoff/fgtrim.toml
 BLOCKS := fgcell programmer fgtrim sram6t sram_column sram_row sram fgarray fgserial
 LAYOUTS := fgcell programmer fgtrim sram6t sram6t_tile2x2 sram fgsel fgarray fgcolsel fgserial
 
-.PHONY: all test views checks antenna signoff schematic numerics datasheet pytest clean
+.PHONY: all test views checks antenna signoff schematic schematic-sram schematic-fgarray numerics datasheet pytest clean
 
 all: checks antenna signoff schematic numerics datasheet
 
@@ -49,9 +49,16 @@ signoff: views
 
 # Every locked row on the schematics, before extraction. The SRAM pattern and the array benches run
 # at tt alone here and at their other corners in the study.
+# The SRAM and array proofs each run one simulation at a time for most of their length, so the two
+# run side by side.
 schematic: signoff
 	$(PYTHON) -m calm.checks.schematic $(CONFIG) signoff/fgtrim.limits.toml signoff/pending
+	$(MAKE) --no-print-directory -j2 schematic-sram schematic-fgarray
+
+schematic-sram:
 	$(PYTHON) -m calm.checks.schematic signoff/sram.toml signoff/sram.limits.toml signoff/pending pattern=tt
+
+schematic-fgarray:
 	$(PYTHON) -m calm.checks.schematic signoff/fgarray.toml signoff/fgarray.limits.toml signoff/pending serial=tt parallel=tt
 
 # Halving the largest step and changing the integrator at tt must leave the programming figures
