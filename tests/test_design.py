@@ -74,6 +74,15 @@ def test_missing_figure_on_the_pending_list_is_open():
     assert result == "OPEN" and "open supply_hold: no value in the run [design:fgtrim:supply_hold*]" in lines
 
 
+def test_run_that_measured_nothing_is_open_on_the_pending_list():
+    rows = design.BLOCKS["fgarray"]
+    bounds = design.limits({"spec": [{"name": "fg_stress", "max": 3.6}]}, rows)
+    measured = design.values("row,where,value,unit,netlist\n", rows)
+    assert measured == {}
+    assert design.judge(bounds, measured, {"design:fgarray:fg_stress*"}, rows)[1] == "OPEN"
+    assert design.judge(bounds, measured, set(), rows)[1] == "FAIL"
+
+
 def test_config_without_a_row_fails():
     with pytest.raises(design.DesignError, match="no row"):
         design.limits({"spec": [{"name": "read_lo", "min": 0.3}]})

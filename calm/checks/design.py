@@ -47,9 +47,10 @@ def limits(config: dict, rows: dict = ROWS) -> dict:
 
 def values(text: str, rows: dict = ROWS) -> dict:
     """Every value of each design row, as (where, value), from signoff's values.csv."""
-    lines = list(csv.DictReader(io.StringIO(text)))
-    if not lines or not {"row", "where", "value"} <= set(lines[0]):
+    reader = csv.DictReader(io.StringIO(text))
+    if not reader.fieldnames or not {"row", "where", "value"} <= set(reader.fieldnames):
         raise DesignError("values.csv has no row, where and value columns")
+    lines = list(reader)
     found = {}
     for row in lines:
         if row["row"] in rows:

@@ -173,7 +173,7 @@ At tt the butterfly was checked against Seevinck's definition, the largest DC no
 
 The fault `weak_pulldown` (`tests/faults/weak_pulldown.patch`) draws both pull-downs at 0.3 um, the pull-up's width, as if the PU row's width had been copied into the PD rows. It is caught by read_margin, 131.2 mV at fs_hot in the signoff run. PD at the access device's own width, 0.4 um, reads 146 mV there on the schematic, only 4 mV under the limit, which is too close to serve as a fault.
 
-The fault `double_select` (`tests/faults/double_select.patch`) wires the decoder of row 5 to the address lines of row 4, in the layout and the schematic alike. Address 4 then raises word lines 4 and 5 together and address 5 raises none, so reads of address 4 see two words on the bit lines, the write of address 4 also lands in row 5, and reads of address 5 sense bit lines that no cell pulls. It is caught by pattern, with 22 bits read wrong at tt in a run of `signoff sim` on the patched copy. An earlier form of this fault shorted word lines 4 and 5 with a Metal1 strap, so the two row drivers fought. Those runs took about twice as long as a clean pattern run, which the CI time could not carry once the array benches came in, and a wrong decoder wire is the likelier slip.
+The fault `double_select` (`tests/faults/double_select.patch`) wires the decoder of row 5 to the address lines of row 4, in the layout and the schematic alike. Address 4 then raises word lines 4 and 5 together and address 5 raises none, so reads of address 4 see two words on the bit lines, the write of address 4 also lands in row 5, and reads of address 5 sense bit lines that no cell pulls. It is caught by pattern at every corner, with 22 to 32 bits read wrong in the CI run of this change. An earlier form of this fault shorted word lines 4 and 5 with a Metal1 strap, so the two row drivers fought. It was replaced because a wrong decoder wire is the likelier slip. The new form is not cheaper: its five runs took 987 s on two cores in the CI run of this change, against 891 s for the strapped form in the CI run before it, and its runs at ss_hot and ff_cold took about twice as long as the clean ones.
 
 ## The proof on the schematics
 
