@@ -30,15 +30,15 @@ The bench holds VD at the hold level whenever the holds change (both edges of PR
 |---|---|---|
 | VDD, VSS | supply | vdd in run mode, vddfg in program mode |
 | VX, VTUN | reference | the trim block's run reference (3.0 V) and programming value (4.8 V) |
-| VD | drain line | run value (1.0 V), the hold level while selections change, 0 V while a cell injects |
+| VD | drain line | run value (1.0 V), the hold level while selections change, 0 V while a cell injects, falling from 1 us to 3 us after START starts to rise |
 | VH | hold line | 3.0 V |
 | VTARG, IREF, PROG, START | as in the trim block | |
 | R0, R1, C0 to C3 | in | row and column selects, at the programming supply |
-| VCG_R0C0 to VCG_R1C3 | out | the stored voltage of each cell |
+| VCG_R0C0 to VCG_R1C3 | out | the stored voltage of each cell, unloaded while the array is programmed |
 
 ### The bench
 
-`benches/serial.sp` starts every cell at the erased charge, solved on r0c0 as the trim block's bench solves it, in run mode. It enters program mode as the trim block does (VDD, then VX, then PROG), with VD raised to the hold level before PROG rises. Each cell then gets a slot of 4.7 ms. VTARG is set, the cell is selected, START pulses 0.2 ms later while VD falls to 0 V, and 4.5 ms after the select VD rises to the hold level and the cell is deselected. VTARG moves on only after the deselect, and the next cell is selected 0.2 ms after the window closed. A cell needs at most 2.29 ms from its select at the three corners (ff_cold, 3.20 V), and the trim block's cell needs 3.65 ms of injection at the ss -40 C crossing, which with the 0.2 ms before START leaves 0.65 ms of the window. The targets are spread from prog_vtarg_lo to prog_vtarg_hi in the order 2.29, 1.60, 2.74, 2.06, 2.97, 1.83, 2.51 and 3.20 V (r0c0 to r1c3), and the last is prog_vtarg_hi, whose plateau gives Ccg. The exit releases the holds at the programming VX with VD at the hold level, then lowers VD to its run value, VX and VDD.
+`benches/serial.sp` starts every cell at the erased charge, solved on r0c0 as the trim block's bench solves it, in run mode. It enters program mode as the trim block does (VDD, then VX, then PROG), with VD raised to the hold level before PROG rises. Each cell then gets a slot of 4.7 ms. VTARG is set, the cell is selected and START pulses 0.2 ms later. VD starts to fall 1 us after START starts to rise and is at 0 V by 3 us. 4.5 ms after the select VD rises to the hold level and the cell is deselected. VTARG moves on only after the deselect, and the next cell is selected 0.2 ms after the window closed. A cell needs at most 2.29 ms from its select at the three corners (ff_cold, 3.20 V), and the trim block's cell needs 3.65 ms of injection at the ss -40 C crossing, which with the 0.2 ms before START leaves 0.65 ms of the window. The targets are spread from prog_vtarg_lo to prog_vtarg_hi in the order 2.29, 1.60, 2.74, 2.06, 2.97, 1.83, 2.51 and 3.20 V (r0c0 to r1c3), and the last is prog_vtarg_hi, whose plateau gives Ccg. The exit releases the holds at the programming VX with VD at the hold level, then lowers VD to its run value, VX and VDD.
 
 Every cell has its own injection model, `fginj_bounded` in `models/fg_injection.spice`. The cell's drain sits behind its switches in the extracted netlist, so the drain cannot be cut for a current sense as the trim block's bench does. Instead a replica of mfg sees copies of the cell's FG, VS, drain and well voltages and gives Is. `tests/test_injection.py` holds the plain replica (`fginj_replica`) within 1% of the cut drain's current at three programming points. The bounded form clips the replica's inputs to -2 V and 10 V and rounds the injected current off below 10 nA, for the reason given under "Simulating the serial bench". `tests/test_fgserial_injection.py` holds it to the plain replica within 1e-6 at three programming points, within 0.3% at 3 nA (Vsd = 4.6 V, the top of the fit's range), and at 10 nA or less at Vsd = 8 V and at kilovolt inputs.
 
@@ -51,6 +51,16 @@ Every cell has its own injection model, `fginj_bounded` in `models/fg_injection.
 | serial.time_ms | Equation (3) on the measured times, the sum over the cells of the switching time and t_i |
 | serial.fg_stress_v | the largest of FG - D, D - FG and VTUN - FG over all eight cells from the entry to the end of the exit |
 | serial.unlatched | the number of cells whose source current is still above 10% of its plateau at the end of their window |
+
+serial.fg_stress_v holds for this timing with the VCG outputs unloaded, as in the bench. A selected cell comes from the hold with VCG at VX and FG 1.2 to 3.3 V above VH (see "The unselected cell"), and START's sink must pull VCG, with whatever load it carries, down before VD falls. The runs below are `signoff sim signoff/fgarray.toml serial` on the extracted fgserial at 53bb6e6, with the bench edited in a copy of the project. The other serial rows meet their limits in each of them.
+
+| change to the bench | FG - VD, tt / ss_hot / ff_cold | worst cell |
+|---|---|---|
+| none, the signoff run | 3.41 / 3.30 / 3.39 V | |
+| VD starts its 2 us fall at START's rising edge | 4.17 / 3.61 / 4.18 V (failing) | r1c3 at tt and ff_cold, r1c2 at ss_hot |
+| VD falls within START's 0.5 us rising edge | 5.87 / 4.83 / 5.91 V (failing) | r1c3 at tt and ff_cold, r0c3 at ss_hot |
+| 50 fF on each VCG output | 3.76 / 3.30 / 3.76 V (failing at tt and ff_cold) | r1c3 at tt and ff_cold |
+| 0.2 pF on each VCG output | 4.30 / 3.64 / 4.32 V (failing) | r1c3 at tt and ff_cold, r1c2 at ss_hot |
 
 A cell's t_i runs from its select to the fall of its source current through 10% of its plateau, so it includes the 0.2 ms from the select to START. The switching time is the bench's 0.2 ms from the end of one window to the next select, in which VD rises, the cell is deselected and VTARG moves on. A cell whose current never falls within its window counts its whole window, which is a lower bound, and it is unlatched. The fixed slot only bounds the bench's own schedule, so no figure is read from it. `calm.checks.design` holds serial.unlatched at 0 at every corner, so a cell cut short never passes on a converge figure that happens to be near.
 
@@ -109,7 +119,7 @@ Equation (3) of the paper, T = N (t_select + t_inject), gives the 84 ms limit wi
 
 ## Specification
 
-The rows of `signoff/fgarray.limits.toml` and the design rows fg_stress and unlatched, from the last signoff run, which `make` rewrites. The table below is from `taskset -c 3,4 signoff run signoff/fgarray.toml -j 2` at b5a55c3. The parallel rows are not built yet.
+The rows of `signoff/fgarray.limits.toml` and the design rows fg_stress and unlatched, from the last signoff run, which `make` rewrites. The table below is from `taskset -c 3,4 signoff run signoff/fgarray.toml -j 2` at b5a55c3. fg_stress holds for the bench's VD timing with the VCG outputs unloaded ("The bench"). The parallel rows are not built yet.
 
 <!-- table written by calm/datasheet.py from a signoff run; do not edit -->
 | row | limit | tt | ss_hot | ff_cold | worst of the samples | worst | margin |

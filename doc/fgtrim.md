@@ -33,7 +33,7 @@ fgtrim places the programmer and fgcell side by side and joins their shared nets
 | VDD | vdd (3.0 to 3.6 V) | vddfg |
 | VSS | 0 V | 0 V |
 | VX | 3.0 V, a fixed reference | 4.8 V |
-| VD | 1.0 V | 0 V after START |
+| VD | 1.0 V | falls to 0 V from 1 us to 3 us after START rises |
 | VTUN | VX | VX |
 | VTARG | any | the target, settled before PROG rises and held until PROG falls |
 | VCG | stored voltage | ramps to VTARG |
@@ -46,6 +46,10 @@ fgtrim places the programmer and fgcell side by side and joins their shared nets
 In run mode the cell's loop holds FG at VX - Vsg(m1) - Vsg(mfg), and the stored charge fixes VCG - FG, so VCG follows VX at about Ct/Ccg volts per volt. VX is therefore a fixed reference and not the supply, and so are VTUN and the well of mfg, m1 and mi1. The VB1 bias of mi1 comes from a diode whose source and well sit at VX, and the switches that turn it off in program mode are driven from an inverter in the VX domain too. VDD then feeds only the IREF mirror of mi2 and the programmer, which is off in run mode, so a stored value moves with VDD only through leakage.
 
 We chose VX = 3.0 V, the highest the port table allows, because read_lo falls with VX: the lowest target reads back at 0.61 V at ff_cold, and the highest at 2.52 V at ss_hot, which still leaves m1 in saturation under VX. VD at 1.0 V keeps mfg saturated, about 1.5 V under VS, and far from injection.
+
+A stored value is a charge on FG, while the loop sets the level of FG, and that level moves with temperature. With the charge held, a value read at 27 C reads 379 to 383 mV higher at 125 C and 209 mV lower at -40 C at tt, about 3.9 mV/K hot and 3.1 mV/K cold, for reads of 1.0, 2.0 and 2.5 V. Every stored value moves by nearly the same amount, within 4.3 mV of each other at 125 C and 0.4 mV at -40 C. The two-point calibration therefore holds only at the temperature at which it was taken, and cal_residual is the residual of a calibration taken at that corner.
+
+These figures come from a study run on the extracted block at 53bb6e6, which is not in the repository. At each temperature it solved FG as the run bench does for a given read, and counted the charge on FG as what FG's preset source delivers while every source ramps up from 0 V. The read at 125 C or -40 C is the one whose charge equals that of the read at 27 C. As a check, the loop needs FG 363 mV higher at 125 C for the same 2.0 V read, which over cg_coupling (0.9436) is 385 mV, against 382.5 mV with the charge held.
 
 The run bench (`benches/run.sp`) solves a stored charge at which the loop holds VCG at 2.0 V, then reads VCG with VDD at 3.0 V, at 3.6 V and at 3.0 V again, 1 ms apart, and prints run.supply_mv, the change between 3.6 V and the mean of the two reads at 3.0 V. The mean removes a slow drift of VCG of about 40 uV/ms, which otherwise counted as supply rejection at tt.
 
@@ -63,7 +67,7 @@ At ss_hot we worked the figure out by hand, path by path, in `study/supply_hand.
 `benches/program.sp` programs five targets, each from the same erased state, in one run. The erased charge is solved in program mode with the full programming current, so that the cell holds VCG at 1.0 V, and released at once into run mode, where an erased cell reads 0.13 V at tt (0.32 V at ss_hot and 0.03 V at ff_cold, where mi2 leaves saturation; no figure depends on that read). Then, for each target:
 
 1. Enter. VTARG is set. VDD rises to vddfg over 1 ms, then VX to 4.8 V over 1 ms, then PROG rises, all with VD at its run value, so nothing injects. Cells whose VCG at that point is above VTARG latch at the clamp.
-2. Start. START pulses for 4 us. While it is high the OTA asks for the full current and VD falls to 0 V. The end of the pulse is the release.
+2. Start. START pulses for 4 us, and while it is high the OTA asks for the full current. VD starts to fall 1 us after START rises and is at 0 V by 3 us. The end of the pulse is the release.
 3. Inject. VCG ramps at Iinj/Ccg until it reaches VTARG, where the cell latches.
 4. Leave, after a window of 40 ms from the release: VD back to its run value over 0.5 ms, VX down over 1 ms, PROG low over 1 ms, VDD down over 1 ms.
 5. Read VCG in run mode 2.9 ms after VDD is down.
@@ -80,6 +84,8 @@ program.fg_stress_v is the largest V(FG) - V(VD) from the start of the entry to 
 |---|---|---|---|---|
 | program.fg_stress_v | 3.23 | 3.26 | 3.24 | at most 3.6 V |
 | program.exit_shift_mv | 0.014 | 0.013 | 0.021 | at most 1 mV |
+
+fg_stress holds only with VD's fall delayed as in step 2. For the targets below about 2.1 V the erased cell is latched at the clamp when START rises, with FG near 3.6 V, and START's sink needs about 1 us to pull FG down. If VD falls with START's rising edge instead, in 100 ns, FG - VD reaches 3.94 V at tt, 4.26 V at ss_hot and 4.04 V at ff_cold, above the 3.6 V bound (failing). A 2 us fall that starts at the rising edge reads 3.57 V at ss_hot, and up to 3.59 V on the nine samples at tt that completed (sample 7 stopped at START with "timestep too small"). With 0.2 pF on VCG and the bench's timing, fg_stress reads 3.23 / 3.22 / 3.24 V. These runs are `signoff sim signoff/fgtrim.toml program` on the extracted block at 53bb6e6, with the bench's VD source, or a capacitor on VCG, edited in a copy of the project.
 
 The exit shift was compared at tt with the injection model integrated by hand over the exit, outside the simulator (`python study/exit_shift.py` on the run folder of `signoff sim signoff/fgtrim.toml program --corner tt`): the locked fit, evaluated on the bench's own Is, VS and VD and summed by trapezoids, gives the same charge as the bench to 0.1% for all five targets, 1.8e-18 C to 2.2e-18 C, or 0.012 to 0.014 mV. Most of it comes at one moment: as VX falls, the latched cell drops below VTARG, the full current returns, and with VD at 1.0 V and VS near 3.3 V it injects about 15 fA, which decays with a time constant of Vinj over the VX slope, 0.2 V / 1.8 V/ms = 0.11 ms, about 1.7e-18 C. The rest is the full current at VX = 3.0 V until PROG falls, 0.38 fA for 1.3 ms.
 
@@ -117,7 +123,7 @@ In the cold and typical runs the hold current of mfg is below 1 pA, and about a 
 
 ### Specification
 
-The table below comes from the signoff run of `make` (`signoff run signoff/fgtrim.toml`) on the extracted cells, at the three corners and, for the `_mc` twins, on ten mismatch samples at tt. `make` rewrites it after each run. read_lo, fg_stress, start_shift, exit_shift and supply_hold are the project's design rows, stretch rows of the configuration that `calm.checks.design` holds to their limits against the open-item list.
+The table below comes from the signoff run of `make` (`signoff run signoff/fgtrim.toml`) on the extracted cells, at the three corners and, for the `_mc` twins, on ten mismatch samples at tt. `make` rewrites it after each run. read_lo, fg_stress, start_shift, exit_shift and supply_hold are the project's design rows, stretch rows of the configuration that `calm.checks.design` holds to their limits against the open-item list. fg_stress holds for the bench's VD timing ("Programming sequence"), and start_shift for a cell 100 mV above its target ("START into a latched cell").
 
 <!-- table written by calm/datasheet.py from a signoff run; do not edit -->
 | row | limit | tt | ss_hot | ff_cold | worst of the samples | worst | margin |
@@ -209,7 +215,7 @@ The crossings are corners that the ranges allow but the specification does not n
 | ff_cap_wcs | ff, 3.6 V, -40 C, cap wcs, 5.1 V | 0.948 | 5.4 mV | 2.28 ms | 0.06 mV | 18.0 nA | 0.61 V | 3.25 V | 0.018 mV | 0.0015 mV | 2.72 mV |
 | ss_cap_bcs | ss, 3.0 V, 125 C, cap bcs, 4.9 V | 0.938 | 1.6 mV | 0.93 ms | 0.19 mV | 24.1 nA | 0.93 V | 3.24 V | 0.015 mV | 0.027 mV | 5.76 mV |
 
-The slow cold crossing is the slowest, as the design review expected, and programs the 3.2 V target in about a third of the 10 ms limit. The START shift meets its 5 mV bound at ff_cold, where the plan sets it, and at tt and ss_hot (3.12 mV and 4.76 mV), but reads 7.57 mV at ff, 125 C and 3.0 V and 5.76 mV at the slow corner with bcs capacitors, where injection is fastest. The next section gives the cause. The stretch row for resolution reads 12.86 bits at ff_hot_low.
+The slow cold crossing is the slowest, as the design review expected, and programs the 3.2 V target in about a third of the 10 ms limit. For the START bench's cell, 100 mV above its target, the START shift meets its 5 mV bound at ff_cold, where the plan sets it, and at tt and ss_hot (3.12 mV and 4.76 mV), but reads 7.57 mV at ff, 125 C and 3.0 V and 5.76 mV at the slow corner with bcs capacitors, where injection is fastest. The next section gives the cause, and the shift of a cell closer above its target. The stretch row for resolution reads 12.86 bits at ff_hot_low.
 
 ### START into a latched cell
 
@@ -225,9 +231,20 @@ The slow cold crossing is the slowest, as the design review expected, and progra
 | ff_cap_wcs | 0.458 | 168.3 | 0.97 | 2.72 | 2.8 |
 | ss_cap_bcs | 0.797 | 138.4 | 2.39 | 5.76 | 2.4 |
 
-While START is high the OTA asks for the full current whatever VCG is, so a latched cell injects at the full rate for most of the pulse and then latches again. The shift is therefore the ramp rate of a programming cell times 2.1 to 3.2 us of the 4 us pulse. The ramp is fastest at 125 C, where VS sits highest, and fastest of all with ff devices there. The bcs capacitors add to that by lowering Ccg, so the 0.80 fC that reads 4.76 mV at ss_hot reads 5.76 mV at ss_cap_bcs. The bound at ff_cold was set on the belief that injection is fastest there, which no longer holds with the wells at VX.
+While START is high the OTA asks for the full current whatever VCG is, so a latched cell injects at the full rate for most of the pulse. For the bench's cell, 100 mV above its target, most of the shift comes within the pulse (94% at tt, 74% at ss_hot), so the shift is about the ramp rate of a programming cell times 2.1 to 3.2 us of the 4 us pulse. The ramp is fastest at 125 C, where VS sits highest, and fastest of all with ff devices there. The bcs capacitors add to that by lowering Ccg, so the 0.80 fC that reads 4.76 mV at ss_hot reads 5.76 mV at ss_cap_bcs. The bound at ff_cold was set on the belief that injection is fastest there, which no longer holds with the wells at VX.
 
-A mend in the START path was tried in a copy of the project and is not part of the block. START drives the pass gate, the pull-down of the OTA input and the VCG sink through NAND(START, startd), where startd is START inverted and delayed by a current-starved stage (a 16/2 um sink on the tail bias line, about 0.3 uA by its width against msink, into a 2/2 um gate and the wiring). START then acts only for a short time from its rising edge, however long the pulse is. That adds ten devices and four tracks. With it, on the extracted block (`python study/patched.py` with a patch of `blocks/programmer.py` that adds these devices, and `-- signoff/fgtrim-study.toml start program --samples 0`), the START shift is 1.14 to 1.63 mV at every corner and crossing, program_time does not move and converge_error stays within 0.7 mV of the design's:
+START's sink also pulls VCG far below VTARG, to 0.29 V at tt and 0.37 V at ss_hot. A cell that sits closer above its target therefore goes on injecting at the full current after the pulse, until VCG is back at VTARG, and takes more. With VTARG stepped 50, 20 and 10 mV below the programmed value in place of 100 mV, the bench reads the shifts below (mV). Over the four steps the charge within the pulse stays at 0.45 to 0.49 fC at tt and 0.59 to 0.64 fC at ss_hot, and what grows is the charge after it. At tt, VCG is back at VTARG 0.1 us after the pulse for a cell 50 mV above its target and 2.65 us after it for a cell 10 mV above.
+
+| VTARG below the programmed value | tt | ss_hot | ff_cold | ss_cold | ff_hot_low | ff_cap_wcs | ss_cap_bcs |
+|---|---|---|---|---|---|---|---|
+| 100 mV, the bench | 3.12 | 4.76 | 3.30 | 1.96 | 7.57 | 2.72 | 5.76 |
+| 50 mV | 3.89 | 6.84 | 3.48 | 2.14 | 10.46 | 2.87 | 8.18 |
+| 20 mV | 5.90 | 9.82 | 3.64 | 2.53 | 14.36 | 3.00 | 11.51 |
+| 10 mV | 7.18 | 11.53 | 3.73 | 3.07 | 16.43 | 3.07 | 13.35 |
+
+A cell closer above its target than the bench's therefore goes past the 5 mV bound at ss_hot from 50 mV and at tt from 20 mV (failing). At ff_cold, where the bound is set, it stays under 5 mV. A cell that enters program mode through the programming sequence 50 mV above its target takes 1.2 to 2.9 mV at tt, 6.3 to 6.5 mV at ss_hot (failing) and 1.3 mV at ff_cold, for stored values of 1.0, 1.65 and 2.0 V, where 100 mV above its target it takes 1.2 to 1.6 mV at tt and 3.2 to 3.5 mV at ss_hot. These runs are `signoff sim signoff/fgtrim-study.toml start --samples 0` and, for the entry, `program --samples 0 --at prog_vcg_erased=...` with the targets 50 and 100 mV below the erased value, on the extracted block at 53bb6e6, each with its bench edited in a copy of the project. The split of the charge at the end of the pulse, the least VCG and the time back at VTARG come from ngspice on the START decks that signoff wrote, at tt and ss_hot, with those measurements added.
+
+A mend in the START path was tried in a copy of the project and is not part of the block. START drives the pass gate, the pull-down of the OTA input and the VCG sink through NAND(START, startd), where startd is START inverted and delayed by a current-starved stage (a 16/2 um sink on the tail bias line, about 0.3 uA by its width against msink, into a 2/2 um gate and the wiring). START then acts only for a short time from its rising edge, however long the pulse is. That adds ten devices and four tracks. With it, on the extracted block (`python study/patched.py` with a patch of `blocks/programmer.py` that adds these devices, and `-- signoff/fgtrim-study.toml start program --samples 0`), the START shift of the bench's cell is 1.14 to 1.63 mV at every corner and crossing, program_time does not move and converge_error stays within 0.7 mV of the design's:
 
 | corner | START shift (mV), design | with the short START | converge (mV), with the short START | program_time (ms), with the short START |
 |---|---|---|---|---|
@@ -284,7 +301,7 @@ from FG into the drain line, the subthreshold form of "Continuous-Time Programmi
 
 - In run mode VX, VTUN and the well of m1 and mfg are held at one fixed voltage of at most 3.0 V, not at the supply.
 - VTARG is settled before PROG rises and held until PROG falls. Injection starts as soon as VD falls with VCG below VTARG, whether or not START is pulsed.
-- A cell enters program mode from run mode with VD at its run value: VDD up, then VX up, each over about a millisecond, then PROG. START is then pulsed once, and VD falls to 0 V while it is high. START never drives more than the full programming current into mfg.
+- A cell enters program mode from run mode with VD at its run value: VDD up, then VX up, each over about a millisecond, then PROG. START is then pulsed once. VD starts to fall 1 us after START rises and is at 0 V by 3 us. VD falling with START's rising edge takes FG - VD above 3.6 V (see "Programming sequence"). START never drives more than the full programming current into mfg.
 - Program mode is left in this order: VD to its run value, VX down, PROG low, then VDD down, each over about a millisecond. VX above VDD forward-biases the programmer's drains on VS, I1 at full Vsd keeps injecting (10 nA injects 0.79 pA, 5.3 mV per millisecond on 150 fF), and PROG falling while VX is high lets VCG run up to VX.
 
 ## Caveats
@@ -293,8 +310,8 @@ from FG into the drain line, the subthreshold form of "Continuous-Time Programmi
 - Erase by tunnelling is not simulated. The benches set the erased charge directly, solved so that the cell holds VCG at 1.0 V with the full programming current.
 - The injection constants are a fit for program-mode bias. They extrapolate poorly to run mode, so we give no retention figure.
 - The exit order puts VX down before PROG, where the plan had PROG first, for the reason given under "Programming sequence".
-- With the wells at VX, VS sits higher in program mode and injection is 1.6 to 1.9 times as fast as before, so a START pulse stores more charge: 3.30 mV at ff_cold against the 5 mV bound, where it was 1.72 mV, and 7.57 mV at the ff 125 C crossing, where no bound is set (see "START into a latched cell").
-- At 125 C a latched cell that is held in program mode keeps injecting from the leakage on VS, which moves the stored value by 0.010 mV/ms at ss_hot and 0.053 mV/ms at the ff 125 C crossing (see "The window and its tail"). The figures of the programming bench count it only up to the end of its 12.5 ms window.
+- With the wells at VX, VS sits higher in program mode and injection is 1.6 to 1.9 times as fast as before, so a START pulse stores more charge. A cell 100 mV above its target takes 3.30 mV at ff_cold against the 5 mV bound, where it was 1.72 mV, and 7.57 mV at the ff 125 C crossing, where no bound is set. A cell closer above its target takes more, past 5 mV at tt and ss_hot (see "START into a latched cell").
+- At 125 C a latched cell that is held in program mode keeps injecting from the leakage on VS, which moves the stored value by 0.010 mV/ms at ss_hot and 0.053 mV/ms at the ff 125 C crossing (see "The window and its tail"). The figures of the programming bench count it up to the end of its 40 ms window.
 - The kit's MIM model puts 55 mOhm in series with the capacitor. In a long transient this lets the charge on FG drift by a few femtoamps, which moves a stored VCG by tens of microvolts a millisecond in the run bench (`study/supply_hand.md`). It is common to all five targets of a programming run, within 0.3 mV, so the calibration removes it.
 
 ## Design changes and the attempts behind them

@@ -20,7 +20,7 @@ CALM's blocks are drawn on the IHP SG13G2 kit with our own layout primitives, an
 | `unbuilt:fgarray:fault_open_select` | the open_select fault is built as a patch but is not a `[[fault]]`: at tt and ff_cold the faulty bench's operating point fails, because two cells of one column are preset together, and signoff counts a run without a figure as an error, not a catch (`fgarray.md`, Faults) |
 | `unbuilt:fgarray:crossings` | the serial bench has not run at the trim block's crossings |
 | `study:fgtrim:mirror_one_finger` | the programmer's mirror with one finger of six stays inside the 10 ms limit at every corner (`fgtrim.md`, The mirror with one finger of six) |
-| `study:fgtrim:start_shift_crossings` | the START shift is over its 5 mV bound at two crossings; a shorter START was studied and is not in the programmer (`fgtrim.md`, START into a latched cell) |
+| `study:fgtrim:start_shift_crossings` | for a cell 100 mV above its target, the START shift is over its 5 mV bound at two crossings, and a cell closer above its target takes more, past 5 mV at tt and ss_hot (failing). A shorter START was studied and is not in the programmer (`fgtrim.md`, START into a latched cell) |
 
 ## Weaknesses found in the study
 

@@ -21,7 +21,7 @@ Every switch has half-size dummies on each of its nodes but VIN, clocked against
 |---|---|---|
 | vdd, vss | supply | programming supply, 4.9 to 5.1 V |
 | vin | in | target from the DAC or bench, 1.6 to 3.2 V |
-| sample | in | 1 (vdd) samples, 0 holds |
+| sample | in | 1 (vdd) samples, 0 holds, with edges of at most 50 ns (see "Specification") |
 | vout | out | held target, to the programmer's VTARG |
 | iref | bias current in | 50 nA reference |
 
@@ -66,6 +66,17 @@ The table comes from `taskset -c 7 signoff run signoff/shold.toml -j 1` on commi
 <!-- end of table -->
 
 `benches/hold.sp` samples 1.6 V, 2.4 V and 3.2 V in turn, for 100 us each, and holds each for hold_ms. It reads VOUT less VIN 1 us before SAMPLE falls, 20 us after it and 2 us before the next sample, and `calm.checks.hold` takes the pedestal, droop and error of each input and prints the worst of the three. `benches/sample.sp` holds 1.6 V, steps VIN to 3.2 V during the hold and raises SAMPLE. The acquisition time runs from that edge to the last point at which VOUT is more than 0.5 mV from its value 200 us later.
+
+Both benches switch SAMPLE with 50 ns edges, and the pedestal holds only for edges that fast. It grows with the edge time and goes past its limit with 200 ns edges at ff_cold (failing). With the bench's 1 pF on VOUT (`signoff sim signoff/shold.toml hold --samples 0 --at t_edge=...` at 53bb6e6, which also sets the edges of VIN's steps):
+
+| SAMPLE edge | pedestal tt / ss_hot / ff_cold (mV) |
+|---|---|
+| 50 ns, the bench | 0.44 / 0.31 / 0.67 |
+| 100 ns | 0.63 / 0.44 / 0.97 |
+| 200 ns | 0.90 / 0.62 / 1.37 (failing at ff_cold) |
+| 500 ns | 1.39 / 0.98 / 2.08 (failing at tt and ff_cold) |
+
+Droop and hold_error stay within their limits at every edge time.
 
 On the extracted netlist the hold run takes 3.4 to 3.8 s of one core and the sample run 9 to 10 s. The hold figures do not follow the largest step (`signoff sim signoff/shold.toml hold --samples 0 --at max_step=...`):
 
