@@ -47,7 +47,7 @@ In run mode the cell's loop holds FG at VX - Vsg(m1) - Vsg(mfg), and the stored 
 
 We chose VX = 3.0 V, the highest the port table allows, because read_lo falls with VX: the lowest target reads back at 0.61 V at ff_cold, and the highest at 2.52 V at ss_hot, which still leaves m1 in saturation under VX. VD at 1.0 V keeps mfg saturated, about 1.5 V under VS, and far from injection.
 
-A stored value is a charge on FG, while the loop sets the level of FG, and that level moves with temperature. With the charge held, a value read at 27 C reads 379 to 383 mV higher at 125 C and 209 mV lower at -40 C at tt, about 3.9 mV/K hot and 3.1 mV/K cold, for reads of 1.0, 2.0 and 2.5 V. Every stored value moves by nearly the same amount, within 4.3 mV of each other at 125 C and 0.4 mV at -40 C. The two-point calibration therefore holds only at the temperature at which it was taken, and cal_residual is the residual of a calibration taken at that corner.
+A stored value is a charge on FG, while the loop sets the level of FG, and that level moves with temperature. At tt, with the charge held, a value read at 27 C reads 379 to 383 mV higher at 125 C and 209 mV lower at -40 C, about 3.9 mV/K hot and 3.1 mV/K cold, for reads of 1.0, 2.0 and 2.5 V. Every stored value moves by nearly the same amount, within 4.3 mV of each other at 125 C and 0.4 mV at -40 C. The two-point calibration therefore holds only at the temperature at which it was taken, and cal_residual is the residual of a calibration taken at that corner.
 
 These figures come from a study run on the extracted block at 53bb6e6, which is not in the repository. At each temperature it solved FG as the run bench does for a given read, and counted the charge on FG as what FG's preset source delivers while every source ramps up from 0 V. The read at 125 C or -40 C is the one whose charge equals that of the read at 27 C. As a check, the loop needs FG 363 mV higher at 125 C for the same 2.0 V read, which over cg_coupling (0.9436) is 385 mV, against 382.5 mV with the charge held.
 
