@@ -52,7 +52,7 @@ Every cell has its own injection model, `fginj_bounded` in `models/fg_injection.
 | serial.fg_stress_v | the largest of FG - D, D - FG and VTUN - FG over all eight cells from the entry to the end of the exit |
 | serial.unlatched | the number of cells whose source current is still above 10% of its plateau at the end of their window |
 
-serial.fg_stress_v holds for this timing with the VCG outputs unloaded, as in the bench. A selected cell comes from the hold with VCG at VX and FG 1.2 to 3.3 V above VH (see "The unselected cell"), and START's sink must pull VCG, with whatever load it carries, down before VD falls. The runs below are `signoff sim signoff/fgarray.toml serial` on the extracted fgserial at 53bb6e6, with the bench edited in a copy of the project. The other serial rows meet their limits in each of them.
+serial.fg_stress_v holds for this timing with the VCG outputs unloaded, as in the bench. A selected cell comes from the hold with VCG at VX and FG 1.2 to 3.3 V above VH (see "The unselected cell"), and START's sink must pull VCG, with whatever load it carries, down before VD falls. The runs below are `signoff sim signoff/fgarray.toml serial` on the extracted fgserial at 53bb6e6, with the bench edited in a copy of the project. The other serial rows meet their limits in each of them. Each run also completed at largest steps of 5 us and 20 us, within 6 mV of the figures below, which are those at 10 us.
 
 | change to the bench | FG - VD, tt / ss_hot / ff_cold | worst cell |
 |---|---|---|

@@ -85,7 +85,7 @@ program.fg_stress_v is the largest V(FG) - V(VD) from the start of the entry to 
 | program.fg_stress_v | 3.23 | 3.26 | 3.24 | at most 3.6 V |
 | program.exit_shift_mv | 0.014 | 0.013 | 0.021 | at most 1 mV |
 
-fg_stress holds only with VD's fall delayed as in step 2. For the targets below about 2.1 V the erased cell is latched at the clamp when START rises, with FG near 3.6 V, and START's sink needs about 1 us to pull FG down. If VD falls with START's rising edge instead, in 100 ns, FG - VD reaches 3.94 V at tt, 4.26 V at ss_hot and 4.04 V at ff_cold, above the 3.6 V bound (failing). A 2 us fall that starts at the rising edge reads 3.57 V at ss_hot, and up to 3.59 V on the nine samples at tt that completed (sample 7 stopped at START with "timestep too small"). With 0.2 pF on VCG and the bench's timing, fg_stress reads 3.23 / 3.22 / 3.24 V. These runs are `signoff sim signoff/fgtrim.toml program` on the extracted block at 53bb6e6, with the bench's VD source, or a capacitor on VCG, edited in a copy of the project.
+fg_stress holds only with VD's fall delayed as in step 2. For the targets below about 2.1 V the erased cell is latched at the clamp when START rises, with FG near 3.6 V, and START's sink needs about 1 us to pull FG down. If VD falls with START's rising edge instead, in 100 ns, FG - VD reaches 3.94 V at tt, 4.26 V at ss_hot and 4.04 V at ff_cold, above the 3.6 V bound (failing). A 2 us fall that starts at the rising edge reads 3.57 V at ss_hot, and up to 3.59 V on the nine samples at tt that completed (sample 7 stopped at START with "timestep too small"). With 0.2 pF on VCG and the bench's timing, fg_stress reads 3.23 / 3.22 / 3.24 V. These runs are `signoff sim signoff/fgtrim.toml program` on the extracted block at 53bb6e6, with the bench's VD source, or a capacitor on VCG, edited in a copy of the project. At the three corners each also completed at largest steps of 5 us and 20 us, within 3 mV of its figure at 10 us. The samples ran at 10 us only.
 
 The exit shift was compared at tt with the injection model integrated by hand over the exit, outside the simulator (`python study/exit_shift.py` on the run folder of `signoff sim signoff/fgtrim.toml program --corner tt`): the locked fit, evaluated on the bench's own Is, VS and VD and summed by trapezoids, gives the same charge as the bench to 0.1% for all five targets, 1.8e-18 C to 2.2e-18 C, or 0.012 to 0.014 mV. Most of it comes at one moment: as VX falls, the latched cell drops below VTARG, the full current returns, and with VD at 1.0 V and VS near 3.3 V it injects about 15 fA, which decays with a time constant of Vinj over the VX slope, 0.2 V / 1.8 V/ms = 0.11 ms, about 1.7e-18 C. The rest is the full current at VX = 3.0 V until PROG falls, 0.38 fA for 1.3 ms.
 
@@ -242,7 +242,7 @@ START's sink also pulls VCG far below VTARG, to 0.29 V at tt and 0.37 V at ss_ho
 | 20 mV | 5.90 | 9.82 | 3.64 | 2.53 | 14.36 | 3.00 | 11.51 |
 | 10 mV | 7.18 | 11.53 | 3.73 | 3.07 | 16.43 | 3.07 | 13.35 |
 
-A cell closer above its target than the bench's therefore goes past the 5 mV bound at ss_hot from 50 mV and at tt from 20 mV (failing). At ff_cold, where the bound is set, it stays under 5 mV. A cell that enters program mode through the programming sequence 50 mV above its target takes 1.2 to 2.9 mV at tt, 6.3 to 6.5 mV at ss_hot (failing) and 1.3 mV at ff_cold, for stored values of 1.0, 1.65 and 2.0 V, where 100 mV above its target it takes 1.2 to 1.6 mV at tt and 3.2 to 3.5 mV at ss_hot. These runs are `signoff sim signoff/fgtrim-study.toml start --samples 0` and, for the entry, `program --samples 0 --at prog_vcg_erased=...` with the targets 50 and 100 mV below the erased value, on the extracted block at 53bb6e6, each with its bench edited in a copy of the project. The split of the charge at the end of the pulse, the least VCG and the time back at VTARG come from ngspice on the START decks that signoff wrote, at tt and ss_hot, with those measurements added.
+A cell closer above its target than the bench's therefore goes past the 5 mV bound at ss_hot from 50 mV and at tt from 20 mV (failing). At ff_cold, where the bound is set, it stays under 5 mV. A cell that enters program mode through the programming sequence 50 mV above its target takes 1.2 to 2.9 mV at tt, 6.3 to 6.5 mV at ss_hot (failing) and 1.3 mV at ff_cold, for stored values of 1.0, 1.65 and 2.0 V, where 100 mV above its target it takes 1.2 to 1.6 mV at tt and 3.2 to 3.5 mV at ss_hot. These runs are `signoff sim signoff/fgtrim-study.toml start --samples 0` and, for the entry, `program --samples 0 --at prog_vcg_erased=...` with the targets 50 and 100 mV below the erased value, on the extracted block at 53bb6e6, each with its bench edited in a copy of the project. The entry runs also completed at largest steps of 5 us and 20 us at tt, ss_hot and ff_cold, within 0.03 mV of their figures at 10 us. The START bench is not a long bench and ran at its own 2 us step. The split of the charge at the end of the pulse, the least VCG and the time back at VTARG come from ngspice on the START decks that signoff wrote, at tt and ss_hot, with those measurements added.
 
 A mend in the START path was tried in a copy of the project and is not part of the block. START drives the pass gate, the pull-down of the OTA input and the VCG sink through NAND(START, startd), where startd is START inverted and delayed by a current-starved stage (a 16/2 um sink on the tail bias line, about 0.3 uA by its width against msink, into a 2/2 um gate and the wiring). START then acts only for a short time from its rising edge, however long the pulse is. That adds ten devices and four tracks. With it, on the extracted block (`python study/patched.py` with a patch of `blocks/programmer.py` that adds these devices, and `-- signoff/fgtrim-study.toml start program --samples 0`), the START shift of the bench's cell is 1.14 to 1.63 mV at every corner and crossing, program_time does not move and converge_error stays within 0.7 mV of the design's:
 
