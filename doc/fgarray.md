@@ -56,7 +56,7 @@ serial.fg_stress_v holds for this timing with the VCG outputs unloaded, as in th
 
 | change to the bench | FG - VD, tt / ss_hot / ff_cold | worst cell |
 |---|---|---|
-| none, the signoff run | 3.41 / 3.30 / 3.39 V | |
+| none, the signoff run at b5a55c3 (Specification) | 3.41 / 3.30 / 3.39 V | |
 | VD starts its 2 us fall at START's rising edge | 4.17 / 3.61 / 4.18 V (failing) | r1c3 at tt and ff_cold, r1c2 at ss_hot |
 | VD falls within START's 0.5 us rising edge | 5.87 / 4.83 / 5.91 V (failing) | r1c3 at tt and ff_cold, r0c3 at ss_hot |
 | 50 fF on each VCG output | 3.76 / 3.30 / 3.76 V (failing at tt and ff_cold) | r1c3 at tt and ff_cold |

@@ -76,7 +76,7 @@ Both benches switch SAMPLE with 50 ns edges, and the pedestal holds only for edg
 | 200 ns | 0.90 / 0.62 / 1.37 (failing at ff_cold) |
 | 500 ns | 1.39 / 0.98 / 2.08 (failing at tt and ff_cold) |
 
-Droop and hold_error stay within their limits at every edge time. The runs at 200 ns and 500 ns also completed at largest steps of 0.5 ms and 0.25 ms, with the same pedestal to within 0.001 mV.
+Droop and hold_error stay within their limits at every edge time. The runs at 100 ns, 200 ns and 500 ns also completed at largest steps of 0.5 ms and 0.25 ms, with the same pedestal to within 0.001 mV.
 
 On the extracted netlist the hold run takes 3.4 to 3.8 s of one core and the sample run 9 to 10 s. The hold figures do not follow the largest step (`signoff sim signoff/shold.toml hold --samples 0 --at max_step=...`):
 
